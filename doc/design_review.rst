@@ -1,0 +1,69 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst
+   Review of the plan, faults and their cover
+   ---------------------------------------------------------------------------
+
+=========================
+crustep design review
+=========================
+
+1. Findings
+===========
+
+The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case and arithmetic, not by simulation. The table gives the fix that the design now carries and the test or run that covers it. "Pending" means that the covering part is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The drawn rf_core held the p-well diodes, which Magic does not extract, so LVS saw unmatched devices and the extracted netlist lost the junctions.
+     - High
+     - rf_core holds only what is drawn and pins every p-well and island. The pw2dn and ps2dn diodes sit in crustep_rf, which every deck includes.
+     - The benches include crustep_rf above rf_core (built). LVS of rf_core and the test of drawn against written diode areas are pending with the layout.
+   * - DR2
+     - With the deep n-well at VDD the p-well capacitance held each body at AC ground. At +10 dBm the off stack split 67/33 and the top gate reached the threshold at ff_hot.
+     - High
+     - Every switch has its own island fed through a res_xhigh_po. Stacks are balanced by a cap_mim across the top device or a wider top device. The 6 dB series switch is a stack of two.
+     - The stress bench (make stress) prints the peak Vgs, Vbs and split of every off device at +10 dBm. Rows p1db_0000 and p1db_1111 run at every corner.
+   * - DR3
+     - Shunt-only low-attenuation cells followed the absolute sheet resistance and loaded each other, so code 1111 read +0.40 dB at the low resistor corner and code 0011 gave S11 of -11.7 dB.
+     - High
+     - The 1.5 dB and 0.75 dB cells are matched switched T cells, and the driver drives eight lines.
+     - Rows rms_atten_error, s11 and s22 at every corner. Codes 0011 and 1111 in the function bench.
+   * - DR4
+     - Ron at ss, 85 C and 1.62 V is about 1.5 times typical, outside the first locked corners, and put code 1111 0.5 to 0.65 dB short.
+     - High
+     - Corner ss_hot is locked. Each cell's step is centred between the Ron extremes of the locked corners.
+     - Every row at ss_hot in CI. The least-Ron crossing run at ff, -40 C, 1.98 V is pending.
+   * - DR5
+     - The off stack at the T node and the switch across the bridge shifted the bridged-T cells by 4.1 and 2.1 deg at 3.5 GHz.
+     - Medium
+     - A cap_mim Cph across the shunt resistor of every cell, sized with the p-well and island capacitance included.
+     - Row rms_phase_error at every corner.
+   * - DR6
+     - In state 1111 the off series switch of the 6 dB cell conducts and the gain rises, which a search for a 1 dB fall misses.
+     - Medium
+     - P1dB is the lowest power at which the gain has moved 1 dB either way, with its sign printed. The sweep ends at +18 dBm, reported as a bound.
+     - tcltest cases with compressing and expanding curves in both orders. Rows p1db_0000 and p1db_1111.
+   * - DR7
+     - SDO changed on the rising SCLK edge that the chained converter samples, so the hold margin was one clock-to-Q less the skew.
+     - Medium
+     - SDO is launched from a flop on the falling SCLK edge.
+     - The converter's RTL carries the fix (built). The chained logic bench and the flow's sdo constraints are pending.
+   * - DR8
+     - A compression sweep of 35 powers in separate runs was about three times the function bench and broke the CI target.
+     - Medium
+     - One continuous transient a state with eight stepped powers, each held five times the largest bias time constant.
+     - Bench run times recorded in the README with the run that made them.
+   * - DR9
+     - The planted fault swapping sh[0] and sh[1] failed the RMS row by a slim margin.
+     - Low
+     - The planted fault swaps the shunt lines of the 6 dB and 3 dB cells.
+     - The [[fault]] swapped_shunt_lines, which must fail spec:rms_atten_error.

@@ -1,0 +1,198 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+cell_6db.sch
+6 dB bridged-T attenuation cell
+--------------------------------------------------------} -1400 -1350 0 0 0.40 0.40 {}
+T {Ports} -1400 -1080 0 0 0.40 0.40 {}
+L 4 -1400 -1055 -1150 -1055 {}
+C {iopin.sym} -1300 -1000 0 0 {name=p_in lab=in}
+C {iopin.sym} -1300 -960 0 0 {name=p_out lab=out}
+C {ipin.sym} -1300 -920 0 0 {name=p_se lab=se}
+C {ipin.sym} -1300 -880 0 0 {name=p_sh lab=sh}
+C {iopin.sym} -1300 -840 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -1300 -800 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -1300 -760 0 0 {name=p_pw1 lab=pw1}
+C {iopin.sym} -1300 -720 0 0 {name=p_dnw1 lab=dnw1}
+C {iopin.sym} -1300 -680 0 0 {name=p_pw2 lab=pw2}
+C {iopin.sym} -1300 -640 0 0 {name=p_dnw2 lab=dnw2}
+C {iopin.sym} -1300 -600 0 0 {name=p_pw3 lab=pw3}
+C {iopin.sym} -1300 -560 0 0 {name=p_dnw3 lab=dnw3}
+C {iopin.sym} -1300 -520 0 0 {name=p_pw4 lab=pw4}
+C {iopin.sym} -1300 -480 0 0 {name=p_dnw4 lab=dnw4}
+T {Bridged-T network} -950 -1080 0 0 0.40 0.40 {}
+L 4 -950 -1055 1050 -1055 {}
+C {sky130_fd_pr/res_generic_po.sym} -900 -950 0 0 {name=RA1 W=4 L=4.09 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} -900 -980 3 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} -900 -920 1 0 {name=l2 sig_type=std_logic lab=t}
+T {50 ohm arm. RA, RB and RS are all 4 um wide
+so that their ratios track.} -860 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
+C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
+T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.605 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
+C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
+T {56.3 ohm bridge, above the ideal 49.8 ohm to
+cover the reference-state loss. Centred over
+the four corners.} -60 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.61 model=res_generic_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
+C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
+T {44.1 ohm. The ideal 50.2 ohm less the
+4.9 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
+C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
+T {190 fF. Gives the attenuation state the lag
+that the off stacks give the reference state.} 740 -980 0 0 0.20 0.20 {}
+T {Wire load estimates} -950 -780 0 0 0.40 0.40 {}
+L 4 -950 -755 650 -755 {}
+C {capa.sym} -900 -650 0 0 {name=CW1 m=1 value=5f}
+C {lab_pin.sym} -900 -680 3 0 {name=l11 sig_type=std_logic lab=t}
+C {lab_pin.sym} -900 -620 1 0 {name=l12 sig_type=std_logic lab=vss}
+T {Wire estimate} -860 -680 0 0 0.20 0.20 {}
+C {capa.sym} -500 -650 0 0 {name=CW2 m=1 value=5f}
+C {lab_pin.sym} -500 -680 3 0 {name=l13 sig_type=std_logic lab=a}
+C {lab_pin.sym} -500 -620 1 0 {name=l14 sig_type=std_logic lab=vss}
+T {Wire estimate} -460 -680 0 0 0.20 0.20 {}
+C {capa.sym} -100 -650 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} -100 -680 3 0 {name=l15 sig_type=std_logic lab=m}
+C {lab_pin.sym} -100 -620 1 0 {name=l16 sig_type=std_logic lab=vss}
+T {Wire estimate} -60 -680 0 0 0.20 0.20 {}
+C {capa.sym} 300 -650 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 300 -680 3 0 {name=l17 sig_type=std_logic lab=s}
+C {lab_pin.sym} 300 -620 1 0 {name=l18 sig_type=std_logic lab=vss}
+T {Wire estimate} 340 -680 0 0 0.20 0.20 {}
+T {Switches} -950 -480 0 0 0.40 0.40 {}
+L 4 -950 -455 2250 -455 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -350 0 0 {name=M1 L=0.15 W=420 nf=84 mult=1 ad=60.9 as=62.35 pd=444.4 ps=454.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 -380 0 1 {name=l19 sig_type=std_logic lab=in}
+C {lab_pin.sym} -920 -350 0 0 {name=l20 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -880 -320 0 1 {name=l21 sig_type=std_logic lab=s}
+C {lab_pin.sym} -880 -350 0 1 {name=l22 sig_type=std_logic lab=pw1}
+T {2 x 420 um (84 x 5 um), in side.
+3.0 ohm in series. Wider adds body and
+island load that spoils S11.} -760 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=420 nf=84 mult=1 ad=60.9 as=62.35 pd=444.4 ps=454.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 -380 0 1 {name=l23 sig_type=std_logic lab=s}
+C {lab_pin.sym} -520 -350 0 0 {name=l24 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -480 -320 0 1 {name=l25 sig_type=std_logic lab=out}
+C {lab_pin.sym} -480 -350 0 1 {name=l26 sig_type=std_logic lab=pw2}
+T {Stack partner of M1} -360 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=260 nf=52 mult=1 ad=37.7 as=39.15 pd=275.1 ps=285.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -380 0 1 {name=l27 sig_type=std_logic lab=a}
+C {lab_pin.sym} -120 -350 0 0 {name=l28 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -80 -320 0 1 {name=l29 sig_type=std_logic lab=m}
+C {lab_pin.sym} -80 -350 0 1 {name=l30 sig_type=std_logic lab=pw3}
+T {260 um (52 x 5 um), top of the shunt
+stack. The stack is 4.9 ohm on. Wider
+costs reference-state S11.} 40 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=M4 L=0.15 W=260 nf=52 mult=1 ad=37.7 as=39.15 pd=275.1 ps=285.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -380 0 1 {name=l31 sig_type=std_logic lab=m}
+C {lab_pin.sym} 280 -350 0 0 {name=l32 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 320 -320 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 -350 0 1 {name=l34 sig_type=std_logic lab=pw4}
+T {260 um, bottom of the shunt stack} 440 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CS model=cap_mim_m3_1 W=8.22 L=8.22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -380 3 0 {name=l35 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 -320 1 0 {name=l36 sig_type=std_logic lab=s}
+T {140 fF. Out swings half as far as in, so
+the off series stack needs this to split
+51/49.} 740 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -350 0 0 {name=CT model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -380 3 0 {name=l37 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1100 -320 1 0 {name=l38 sig_type=std_logic lab=m}
+T {36 fF. Splits the off shunt
+stack 51/49.} 1140 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 -350 0 0 {name=RMID1 L=1.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -380 3 0 {name=l39 sig_type=std_logic lab=s}
+C {lab_pin.sym} 1500 -320 1 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 -350 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {9.6 k, 7 ns on the
+series stack middle} 1540 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -350 0 0 {name=RMID2 L=2.38 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -380 3 0 {name=l42 sig_type=std_logic lab=m}
+C {lab_pin.sym} 1900 -320 1 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 -350 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {17.3 k, 7 ns on the
+shunt stack middle} 1940 -380 0 0 0.20 0.20 {}
+T {Gate resistors} -950 -180 0 0 0.40 0.40 {}
+L 4 -950 -155 650 -155 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 -50 0 0 {name=RG1 L=1.52 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 -80 3 0 {name=l45 sig_type=std_logic lab=se}
+C {lab_pin.sym} -900 -20 1 0 {name=l46 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -920 -50 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {11.0 k. 7 ns with the 0.64 pF
+on gate, 120 times its reactance
+at 2.7 GHz.} -860 -80 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -50 0 0 {name=RG2 L=1.52 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -500 -80 3 0 {name=l48 sig_type=std_logic lab=se}
+C {lab_pin.sym} -500 -20 1 0 {name=l49 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -520 -50 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {As RG1} -460 -80 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 -50 0 0 {name=RG3 L=2.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -100 -80 3 0 {name=l51 sig_type=std_logic lab=sh}
+C {lab_pin.sym} -100 -20 1 0 {name=l52 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -120 -50 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {17.8 k. 7 ns with the 0.39 pF
+on gate.} -60 -80 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -50 0 0 {name=RG4 L=2.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -80 3 0 {name=l54 sig_type=std_logic lab=sh}
+C {lab_pin.sym} 300 -20 1 0 {name=l55 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 280 -50 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {As RG3} 340 -80 0 0 0.20 0.20 {}
+T {Body resistors} -950 120 0 0 0.40 0.40 {}
+L 4 -950 145 650 145 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 250 0 0 {name=RPW1 L=1.43 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 220 3 0 {name=l57 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} -900 280 1 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -920 250 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {10.3 k, 6.8 ns with the
+p-well} -860 220 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 250 0 0 {name=RPW2 L=1.43 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -500 220 3 0 {name=l60 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} -500 280 1 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 250 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {As RPW1} -460 220 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 250 0 0 {name=RPW3 L=2.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -100 220 3 0 {name=l63 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} -100 280 1 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 250 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {16.2 k, 6.8 ns with the
+p-well} -60 220 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPW4 L=2.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 220 3 0 {name=l66 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 300 280 1 0 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 250 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {As RPW3} 340 220 0 0 0.20 0.20 {}
+T {Island resistors} -950 420 0 0 0.40 0.40 {}
+L 4 -950 445 650 445 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 550 0 0 {name=RDNW1 L=3.93 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 520 3 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -900 580 1 0 {name=l70 sig_type=std_logic lab=dnw1}
+C {lab_pin.sym} -920 550 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {28.8 k, 6.5 ns with the island.
+Below 50 k so that it settles in
+10 ns at ss.} -860 520 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 550 0 0 {name=RDNW2 L=3.93 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -500 520 3 0 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -500 580 1 0 {name=l73 sig_type=std_logic lab=dnw2}
+C {lab_pin.sym} -520 550 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {As RDNW1} -460 520 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 550 0 0 {name=RDNW3 L=5.51 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -100 520 3 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 580 1 0 {name=l76 sig_type=std_logic lab=dnw3}
+C {lab_pin.sym} -120 550 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {40.4 k, 6.5 ns with the
+island} -60 520 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 550 0 0 {name=RDNW4 L=5.51 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 520 3 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 580 1 0 {name=l79 sig_type=std_logic lab=dnw4}
+C {lab_pin.sym} 280 550 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {As RDNW3} 340 520 0 0 0.20 0.20 {}

@@ -1,0 +1,41 @@
+<!--
+---------------------------------------------------------------------------
+cell_3db.md
+Design notes for the 3 dB bridged-T cell
+---------------------------------------------------------------------------
+-->
+
+# cell_3db design notes
+
+## 1. Design
+
+cell_3db is a bridged T with 50 ohm arms RA1 and RA2, a 23.1 ohm bridge RB across the series switch M1 (400 um), and a 113.2 ohm shunt RS with CPH (150 fF) over the stack M2 (350 um) and M3 (220 um). The step is centred between the highest and lowest of the four corners at 3.1 GHz. The figures below come from the schematic netlist with the pw2dn and ps2dn diodes of section 3 added.
+
+## 2. Failures met and their fixes
+
+### 2.1 Off shunt stack split 57/43
+
+The middle node m of the off shunt stack carries the body and island load of both switches to ground, so the top switch takes the larger share. With M2 at 240 um, 1.1 times M3, the split was 57.6/42.4 at tt (M2 0.59 V, M3 0.43 V peak drain to source). M2 at 350 um, 1.6 times M3, gives 50.2/49.8 at tt, and the larger share stays between 50.2 and 50.9% at every corner. The run was a transient at +10 dBm (a 3.1 GHz carrier of 2 V from a 50 ohm source into a 50 ohm load) for 60 ns, with the peaks taken over the last 10 ns.
+
+### 2.2 False solution with the kit junction diodes
+
+The kit's pw2dn and ps2dn diodes carry a series resistance of 900e-12 ohm divided by the area, a few picoohm here. Where such a diode shares a node with a MOSFET body and a res_xhigh_po, ngspice returns a solution that breaks the current law. With 1 uA driven into pw3, whose body resistor is 21.9 kohm, the node read 74.8 mV with the SPARSE solver and 136 mV with KLU. The error reached the S-parameters as well. In cell_6db the reference loss read 0.020 dB low and the step 0.005 dB high at tt.
+
+Every deck that holds these diodes must set their series resistance to zero before the first analysis, with one line for each diode instance:
+
+```
+altermod xdpw1:diodeint rs = 0
+altermod xddn1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
+```
+
+The model name is the instance name, a colon and the model, as the IKR warning of each diode prints it. After the change the node read 21.9 mV and every bias time constant matched its resistor.
+
+## 3. Island diodes
+
+The fingers are folded into rows inside one p-well, with the island 1.5 um larger on each side. The layout must keep these outlines. The areas and perimeters are given in the following table.
+
+| Switch | Rows | pw2dn area (um2) | pw2dn perimeter (um) | ps2dn area (um2) | ps2dn perimeter (um) |
+|---|---|---|---|---|---|
+| M1 | 3 | 473.9 | 87.6 | 614.2 | 99.6 |
+| M2 | 3 | 421.2 | 82.2 | 553.5 | 94.2 |
+| M3 | 2 | 257.4 | 65.6 | 364.8 | 77.6 |

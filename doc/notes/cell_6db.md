@@ -1,0 +1,46 @@
+<!--
+---------------------------------------------------------------------------
+cell_6db.md
+Design notes for the 6 dB bridged-T cell
+---------------------------------------------------------------------------
+-->
+
+# cell_6db design notes
+
+## 1. Design
+
+cell_6db is a bridged T with 50 ohm arms RA1 and RA2, a 56.3 ohm bridge RB across the series stack M1 and M2 (two 420 um switches), and a 44.1 ohm shunt RS with CPH (190 fF) over the stack M3 and M4 (two 260 um switches). The step is centred between the highest and lowest of the four corners at 3.1 GHz. The figures below come from the schematic netlist with the pw2dn and ps2dn diodes of section 4 added.
+
+## 2. Failures met and their fixes
+
+### 2.1 Off series stack split 71/29
+
+In the attenuation state the off series stack spans in and out, and out swings half as far as in. The middle node s also carries the body and island load of both switches to ground, so it sat well below the midpoint. The first cut (equal switches, nothing across them) gave M1 0.41 V and M2 0.17 V peak drain to source at tt, a split of 71.5/28.5. CS (140 fF, cap_mim_m3_1) from in to s brings the split to 51/49 at every corner. It costs about 0.3 deg of phase in the attenuation state, which CPH absorbs.
+
+### 2.2 Off shunt stack split 58/42
+
+With equal shunt switches the middle node m takes the body and island load of both switches, so the top switch M3 carries the larger share. Without CT the split was 58.1/41.9 at tt (M3 0.64 V, M4 0.46 V peak drain to source). CT (36 fF) across M3 sets it to 51/49 at every corner, with less added reference-state capacitance than a wider M3.
+
+Both splits were found with a transient at +10 dBm (a 3.1 GHz carrier of 2 V from a 50 ohm source into a 50 ohm load) run for 60 ns, with the peaks taken over the last 10 ns.
+
+## 3. Open trade between S11, series loss and shunt Ron
+
+The p-well and island of an on switch load its channel with capacitance to ground through the p-well, island and substrate junctions, and the off shunt stack adds its own capacitance at the T node. At 3.5 GHz the reference-state S11 of -20 dB allows about 180 fF in all, so the switch widths are bounded. The sizes chosen meet S11 at tt with little margin and miss two first-cut aims, as listed below.
+
+| Quantity | Aim | This cut |
+|---|---|---|
+| Series loss from Ron, tt | about 0.15 dB | 0.24 dB (3.0 ohm) |
+| Shunt stack Ron over RS, tt | 5% or less | 11% (4.9 ohm) |
+| Reference-state S11, tt | -20 dB or less | -20.3 dB |
+| Step error, worst corner | 0.06 dB or less | 0.061 dB |
+
+Shunt switches of 575 um, which meet the 5% aim, give a reference-state S11 of -17.8 dB and a phase difference of 3.3 deg at tt before CPH is retrimmed. The shunt Ron spread moves the step by about 0.07 dB across the corners (0.044 dB per ohm of RS), more than the 0.03 dB that the 5% aim allows.
+
+## 4. Island diodes
+
+The fingers of each switch are folded into three rows inside one p-well (19.5 um by the row length), with the island 1.5 um larger on each side. The compact outline cuts the perimeter of the island to substrate junction by about 40% against a single row, and the sizes above depend on it. The layout must keep these outlines. The areas and perimeters are given in the following table.
+
+| Switch | pw2dn area (um2) | pw2dn perimeter (um) | ps2dn area (um2) | ps2dn perimeter (um) |
+|---|---|---|---|---|
+| M1, M2 | 491.4 | 89.4 | 634.5 | 101.4 |
+| M3, M4 | 315.9 | 71.4 | 432.0 | 83.4 |
