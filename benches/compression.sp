@@ -60,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save env source pout
+save env source pin rfin xdut.xrf.xcore.n1 xdut.xrf.xcore.n2 xdut.xrf.xcore.n3 rfout pout
 let tstop = steps*hold
 foreach state 0 15
   alterparam code = $state
@@ -75,6 +75,7 @@ foreach state 0 15
   if offset > 1e-3
     echo "Error: false operating point, the RF nodes sum to $&offset V off 0 V"
   end
+  destroy all
   let step = 1
   let small = 0
   let moved = 0

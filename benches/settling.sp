@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save latch source pout
+save latch source pin rfin xdut.xrf.xcore.n1 xdut.xrf.xcore.n2 xdut.xrf.xcore.n3 rfout pout
 * pico-ohm series resistance of the kit's junction diodes removed
 foreach island 1 2 3 4 5 6 7 8 9 10 11 12 13
   altermod xdut.xrf.xdpw{$island}:diodeint rs = 0

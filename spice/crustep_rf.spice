@@ -25,12 +25,12 @@ XDpw4   pw4   dnw4   sky130_fd_pr__model__parasitic__diode_pw2dn  area=315.9 per
 XDpw5   pw5   dnw5   sky130_fd_pr__model__parasitic__diode_pw2dn  area=473.9 perim=87.6
 XDpw6   pw6   dnw6   sky130_fd_pr__model__parasitic__diode_pw2dn  area=421.2 perim=82.2
 XDpw7   pw7   dnw7   sky130_fd_pr__model__parasitic__diode_pw2dn  area=257.4 perim=65.6
-XDpw8   pw8   dnw8   sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
-XDpw9   pw9   dnw9   sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
-XDpw10  pw10  dnw10  sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
-XDpw11  pw11  dnw11  sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
-XDpw12  pw12  dnw12  sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
-XDpw13  pw13  dnw13  sky130_fd_pr__model__parasitic__diode_pw2dn  area=300 perim=70
+XDpw8   pw8   dnw8   sky130_fd_pr__model__parasitic__diode_pw2dn  area=409.5 perim=139.0
+XDpw9   pw9   dnw9   sky130_fd_pr__model__parasitic__diode_pw2dn  area=163.8 perim=63.4
+XDpw10  pw10  dnw10  sky130_fd_pr__model__parasitic__diode_pw2dn  area=140.4 perim=56.2
+XDpw11  pw11  dnw11  sky130_fd_pr__model__parasitic__diode_pw2dn  area=321.75 perim=112.0
+XDpw12  pw12  dnw12  sky130_fd_pr__model__parasitic__diode_pw2dn  area=87.75 perim=40.0
+XDpw13  pw13  dnw13  sky130_fd_pr__model__parasitic__diode_pw2dn  area=87.75 perim=40.0
 
 * ---------------------------------------------------------------------------
 * Substrate to island (area um2, perimeter um)
@@ -42,10 +42,10 @@ XDdn4   vss   dnw4   sky130_fd_pr__model__parasitic__diode_ps2dn  area=432.0 per
 XDdn5   vss   dnw5   sky130_fd_pr__model__parasitic__diode_ps2dn  area=614.2 perim=99.6
 XDdn6   vss   dnw6   sky130_fd_pr__model__parasitic__diode_ps2dn  area=553.5 perim=94.2
 XDdn7   vss   dnw7   sky130_fd_pr__model__parasitic__diode_ps2dn  area=364.8 perim=77.6
-XDdn8   vss   dnw8   sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
-XDdn9   vss   dnw9   sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
-XDdn10  vss   dnw10  sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
-XDdn11  vss   dnw11  sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
-XDdn12  vss   dnw12  sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
-XDdn13  vss   dnw13  sky130_fd_pr__model__parasitic__diode_ps2dn  area=400 perim=80
+XDdn8   vss   dnw8   sky130_fd_pr__model__parasitic__diode_ps2dn  area=627.0 perim=151.0
+XDdn9   vss   dnw9   sky130_fd_pr__model__parasitic__diode_ps2dn  area=267.9 perim=75.4
+XDdn10  vss   dnw10  sky130_fd_pr__model__parasitic__diode_ps2dn  area=233.7 perim=68.2
+XDdn11  vss   dnw11  sky130_fd_pr__model__parasitic__diode_ps2dn  area=498.75 perim=124.0
+XDdn12  vss   dnw12  sky130_fd_pr__model__parasitic__diode_ps2dn  area=156.75 perim=52.0
+XDdn13  vss   dnw13  sky130_fd_pr__model__parasitic__diode_ps2dn  area=156.75 perim=52.0
 .ends crustep_rf

@@ -57,7 +57,7 @@ With Rb1 at 15 k, Rdnw1 at 37 k and Rmid at 45 k, the body of M1, its island and
 
 ## 4. Simulator settings
 
-The kit's pw2dn and ps2dn models carry rs = 9e-10, which ngspice divides by the instance area as a plain factor, so each diode has about 2e-12 ohm in series and the circuit matrix is badly conditioned. With these diodes in the deck the following was seen. The default solver (SPARSE) put the body of the on switch M1 at 0.52 V in the operating point. The AC admittance of a body node was wrong by about 2e-5 S. Transients stopped with a timestep too small when vss was driven from a 0 V source. With the trapezoidal method at 2 ps steps, the body of M1 rose by 0.35 V in 20 ns at +10 dBm, which the gear method and 0.5 ps steps did not show.
+The kit's pw2dn and ps2dn models carry rs = 9e-10, which ngspice divides by the instance area as a plain factor, so each diode has about 2e-12 ohm in series and the circuit matrix is badly conditioned. With these diodes in the deck the following was seen while the cell was designed. In one cut the default solver (SPARSE) put the body of the on switch M1 at 0.52 V in the operating point, which KLU did not. The AC admittance of a body node was wrong by about 2e-5 S. Transients stopped with a timestep too small when vss was driven from a 0 V source. With the trapezoidal method at 2 ps steps, the body of M1 rose by 0.35 V in 20 ns at +10 dBm, which the gear method and 0.5 ps steps did not show.
 
 Every figure above was therefore run with `.option klu`, and the transients with `method=gear` and vss tied to node 0. The operating point was checked in every S-parameter run (every RF node and body within 1 uV of 0 V). The node capacitances of section 3.2 were taken with a copy of the two diode models without rs, because the body-node admittance cannot be trusted otherwise.
 
