@@ -12,7 +12,7 @@ BUILD  := build
 CELLS  := cell_6db cell_3db cell_1p5db cell_0p75db driver
 NETS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists stimulus typical test tcltest signoff
+.PHONY: all netlists stimulus typical stress test tcltest signoff
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/function_stimulus.spice benches/settling_stimulus.spice
@@ -46,6 +46,13 @@ benches/%_stimulus.spice: scripts/spi_stimulus.tcl
 # ---------------------------------------------------------------------------
 typical: netlists cosim
 	signoff sim signoff/crustep.toml sparam --corner tt
+
+# Off-switch stress at +10 dBm, outside the locked rows
+stress: netlists
+	@for corner in tt ff_hot; do \
+	    signoff sim signoff/crustep.toml stress --corner $$corner || exit 1; \
+	    cat build/signoff/crustep.sim.stress/spec/stress/$$corner/post.log; \
+	done
 
 test: tcltest signoff
 

@@ -79,7 +79,7 @@ the core is drawn.} 460 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
 W=2
-L=9.47
+L=9.19
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -87,9 +87,9 @@ N -300 -190 -300 -210 {lab=tee}
 C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
-T {R2: 235 ohm. With 12 ohm of stack Ron
-it sets the step, centred between
-ss_cold and ss_hot.} -320 -85 0 0 0.2 0.2 {}
+T {R2: 228 ohm. With 12 ohm of stack Ron
+it sets the step, centred so that code
+1111 sits midway over the corners.} -320 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=5.18 L=5.18 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}

@@ -33,16 +33,16 @@ C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res
 C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
 T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=3.785 model=res_generic_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=3.861 model=res_generic_po spiceprefix=X mult=2}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
-T {23.1 ohm bridge, two segments in parallel.
+T {23.6 ohm bridge, two segments in parallel.
 Above the ideal 20.6 ohm to cover the
-reference-state loss.} -60 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=9.265 model=res_generic_po spiceprefix=X mult=1}
+reference-state loss and centre code 1111.} -60 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=9.07 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
-T {113.2 ohm. The ideal 121.2 ohm less the
+T {110.8 ohm, matched to the bridge, less the
 4.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}

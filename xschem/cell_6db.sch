@@ -35,16 +35,16 @@ C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res
 C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
 T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.605 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.692 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
-T {56.3 ohm bridge, above the ideal 49.8 ohm to
-cover the reference-state loss. Centred over
-the four corners.} -60 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.61 model=res_generic_po spiceprefix=X mult=1}
+T {57.4 ohm bridge, above the ideal 49.8 ohm to
+cover the reference-state loss. Centred so that
+code 1111 sits midway between ss_cold and ff_hot.} -60 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.535 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
-T {44.1 ohm. The ideal 50.2 ohm less the
+T {43.2 ohm, matched to the bridge, less the
 4.9 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}

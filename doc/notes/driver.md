@@ -25,6 +25,8 @@ The figures below come from the netlist of xschem/driver.sch with every line loa
 | Static current, q all low (nA) | 8.95 | 0.03 | 15.0 | 3199 |
 | Static current, q all high (nA) | 8.95 | 0.03 | 15.0 | 3199 |
 
+A second run at tt replaced the loads of bits 1 and 0 with cell_1p5db and cell_0p75db between 50 ohm ports, with their island diodes taken without rs as described in the cell_1p5db notes. Those lines rose in 79 ps and fell in 92 ps, and the gate of M1 in cell_1p5db reached 90% of its swing 15.0 ns after qn1 rose. With the kit's diode models unchanged, the same 450 ns run had reached only 160 ns after 35 minutes and was stopped.
+
 The static current at ff_hot is 3.2 uA, mostly subthreshold leakage of the off pfet_01v8 devices at 85 C and 1.98 V. The specification's static current row applies at tt, where the driver draws 9 nA.
 
 ## 3. Failure met and its fix
