@@ -58,8 +58,8 @@ nrd=0.0008286 nrs=0.0008286
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 -470 220 -490 {lab=in}
-C {lab_pin.sym} 220 -490 0 1 {name=l5 sig_type=std_logic lab=in}
+N 220 -470 220 -490 {lab=in_strap}
+C {lab_pin.sym} 220 -490 0 1 {name=l5 sig_type=std_logic lab=in_strap}
 C {lab_pin.sym} 180 -440 0 0 {name=l6 sig_type=std_logic lab=g1}
 N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
@@ -79,7 +79,7 @@ the core is drawn.} 460 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
 W=2
-L=9.19
+L=8.96
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -87,7 +87,7 @@ N -300 -190 -300 -210 {lab=tee}
 C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
-T {R2: 228 ohm. With 12 ohm of stack Ron
+T {R2: 222 ohm. With 12 ohm of stack Ron
 it sets the step, centred so that code
 1111 sits midway over the corners.} -320 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=5.18 L=5.18 MF=1 spiceprefix=X}
@@ -143,8 +143,8 @@ spiceprefix=X}
 N 220 10 220 -10 {lab=stack}
 C {lab_pin.sym} 220 -10 0 1 {name=l21 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 180 40 0 0 {name=l22 sig_type=std_logic lab=g3}
-N 220 70 220 90 {lab=vss}
-C {lab_pin.sym} 220 90 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 220 70 220 90 {lab=vss_strap}
+C {lab_pin.sym} 220 90 0 1 {name=l23 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 220 40 0 1 {name=l24 sig_type=std_logic lab=pw3}
 T {M3: 24 x 5 um, stack bottom.} 180 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 40 0 0 {name=Rmid
@@ -272,3 +272,15 @@ Rb1 14 k: body of M1 0.56 pF (7.5 ns). Rb2, Rb3 26 k: bodies of 0.23 and 0.20 pF
 Rdnw1 29 k is lower than the other island resistors because the island of M1 is 0.24 pF (7.0 ns).
 Rdnw2, Rdnw3 37 k: islands of 0.11 pF (4.0 ns).
 The pw2dn and ps2dn diodes of each island are placed one level up, in crustep_rf.} -320 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=10 L=87 model=res_generic_m4 mult=1}
+C {lab_pin.sym} 1460 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
+C {lab_pin.sym} 1460 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
+T {Wiring estimate of the bypass branch:
+line taps, drain and source buses and via
+stacks of the series switch, 0.4 ohm.} 1500 -380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=10 L=65 model=res_generic_m4 mult=1}
+C {lab_pin.sym} 1460 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
+C {lab_pin.sym} 1460 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
+T {Wiring estimate of the shunt branch to
+ground, 0.3 ohm. Both are metal 4 so that
+they track the drawn metal over temperature.} 1500 20 0 0 0.20 0.20 {}
