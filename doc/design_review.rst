@@ -67,3 +67,28 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Low
      - The planted fault swaps the shunt lines of the 6 dB and 3 dB cells.
      - The [[fault]] swapped_shunt_lines, which must fail spec:rms_atten_error.
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised the cases below. Each was checked with the shortest simulation that would show it, and the table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - No netlist carried the metal of the bypass and shunt branches, and extraction gives capacitance only. With 1 ohm in every branch, code 1111 moved by 0.29 dB at tt and the RMS error doubled, enough to break the function row at ff_hot.
+     - High
+     - A metal-4 resistor in every bypass and shunt branch of every cell (0.4 and 0.3 ohm estimates), and the cascade centred again with them. The layout must draw them as kit metal resistors.
+     - Rows rms_atten_error and function at every corner (schematic, built). The drawn values are pending with the layout.
+   * - R2.2
+     - The Ron budget covered one cell, but code 1111 adds the changes of all four series switches and the shunt stacks. The first whole run showed 1111 from +0.004 dB at ss_cold to -0.299 dB at ff_hot.
+     - Medium
+     - The cascade was centred between the corners, so 1111 now runs from +0.164 to -0.143 dB. Series loss stays near 0.25 dB a cell, because wider switches broke S11 at 3.5 GHz.
+     - Row function at every corner, and its codes 1000 and 1111.

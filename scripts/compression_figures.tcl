@@ -7,6 +7,7 @@
 # v(pout)) from DIR, which defaults to SIGNOFF_DIR.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here run_folder.tcl]
 source [file join $here envelope.tcl]
 source [file join $here compression.tcl]
 
@@ -15,14 +16,7 @@ set periods      16
 set min_step     10e-9
 set source_ohms  50.0
 
-if {[llength $argv] > 0} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "compression_figures: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+set folder [run_folder $argv compression_figures]
 
 foreach {code label} {0 0000 15 1111} {
     set table [envelope::read_columns [file join $folder compression_$code.txt]]

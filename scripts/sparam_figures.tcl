@@ -6,17 +6,11 @@
 # DIR defaults to the run folder in SIGNOFF_DIR.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here run_folder.tcl]
 source [file join $here touchstone.tcl]
 source [file join $here sparam.tcl]
 
-if {[llength $argv] > 0} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "sparam_figures: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+set folder [run_folder $argv sparam_figures]
 
 set states {}
 for {set code 0} {$code < 16} {incr code} {

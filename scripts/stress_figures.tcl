@@ -7,6 +7,7 @@
 # point, because the off switches carry RF on both sides.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here run_folder.tcl]
 source [file join $here envelope.tcl]
 
 # switch   state off  drain                    gate                   source                   body
@@ -32,14 +33,7 @@ set stacks {
     cell_1p5db/M2 cell_1p5db/M3   cell_0p75db/M2 cell_0p75db/M3
 }
 
-if {[llength $argv] > 0} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "stress_figures: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+set folder [run_folder $argv stress_figures]
 
 proc column {table name} {
     if {$name eq "ground"} {

@@ -8,6 +8,7 @@
 # scripts/spi_stimulus.tcl wrote into the bench's stimulus.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here run_folder.tcl]
 source [file join $here envelope.tcl]
 source [file join $here spi_stimulus.tcl]
 
@@ -21,14 +22,7 @@ if {[llength $argv] < 1 || [lindex $argv 0] ni {function settling}} {
     exit 2
 }
 set bench [lindex $argv 0]
-if {[llength $argv] > 1} {
-    set folder [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts stderr "transient_figures: give the run folder, or set SIGNOFF_DIR"
-    exit 2
-}
+set folder [run_folder [lrange $argv 1 end] transient_figures]
 
 set table [envelope::read_columns [file join $folder $bench.txt]]
 foreach column {time v(latch) v(source) v(pout)} {
