@@ -1,7 +1,7 @@
 ..
    ---------------------------------------------------------------------------
    design_review.rst
-   Review of the plan, faults and their cover
+   Review of the architecture, faults and their cover
    ---------------------------------------------------------------------------
 
 =========================
@@ -11,7 +11,7 @@ crustep design review
 1. Findings
 ===========
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case and arithmetic, not by simulation. The table gives the fix that the design now carries and the test or run that covers it. "Pending" means that the covering part is not built yet and stands in signoff/pending.
+The architecture was reviewed against the specification before any design work. Each finding below was shown with a worked case and arithmetic, not by simulation. The table gives the fix that the design now carries and the test or run that covers it. "Pending" means that the covering part is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 2. Second review
 ================
 
-A second reading of the plan and the specification raised the cases below. Each was checked with the shortest simulation that would show it, and the table gives the result.
+A second reading of the architecture and the specification raised the cases below. Each was checked with the shortest simulation that would show it, and the table gives the result.
 
 .. list-table::
    :header-rows: 1
