@@ -28,8 +28,15 @@ proc figure {output name {digits 3}} {
     return [format %.${digits}f $value]
 }
 
+# Synthetic run folders go under TMPDIR, never into the checkout, and are
+# removed when the file ends.
+set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        crustep_figures_[pid]]
+file delete -force $base
+file mkdir $base
+
 proc scratch {name} {
-    set folder [file join [temporaryDirectory] $name]
+    set folder [file join $::base $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
@@ -213,4 +220,5 @@ test figures-3.4 {a garbled table fails} -body {
     figures compression_figures.tcl $folder
 } -returnCodes error -match glob -result {*not a finite number*}
 
+file delete -force $base
 cleanupTests
