@@ -12,12 +12,12 @@ BUILD  := build
 CELLS  := cell_6db cell_3db cell_1p5db cell_0p75db driver
 NETS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists stimulus typical stress test tcltest signoff
+.PHONY: all netlists stimulus typical stress crossings layout merged test tcltest signoff
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/function_stimulus.spice benches/settling_stimulus.spice
 
-all: netlists cosim typical
+all: netlists cosim layout merged typical
 
 netlists: $(NETS)
 
@@ -32,6 +32,38 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	    -o $(@D) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no .subckt for $*" >&2; rm -f $@; exit 1; }
 
+# Schematic of the whole core for its own sign-off, cells included
+$(BUILD)/rf_core/rf_core.spice: spice/rf_core.spice $(NETS)
+	@mkdir -p $(@D)
+	cat spice/rf_core.spice $(filter-out %/driver.spice,$(NETS)) >$@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+DRAWN   := cell_6db cell_3db cell_1p5db cell_0p75db
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/rf_core.gds $(BUILD)/rf_core/rf_core.spice
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/island.tcl layout/switched_t.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null >$(@D)/$*.log 2>&1 \
+	    || { tail -20 $(@D)/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+$(BUILD)/layout/rf_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# Extracted cells with the fingers of each switch merged, which signoff
+# simulates in place of Magic's one device a finger
+merged: $(DRAWN:%=$(BUILD)/merged/%.spice)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/merge_fingers.tcl layout/extract.toml
+	@mkdir -p $(@D)
+	signoff extract layout/extract.toml $* >$(@D)/$*.log 2>&1 \
+	    || { cat $(@D)/$*.log >&2; exit 1; }
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+
 # ---------------------------------------------------------------------------
 # Bus stimulus
 # ---------------------------------------------------------------------------
@@ -44,26 +76,38 @@ benches/%_stimulus.spice: scripts/spi_stimulus.tcl
 # ---------------------------------------------------------------------------
 # Results and tests
 # ---------------------------------------------------------------------------
-typical: netlists cosim
+typical: netlists cosim merged
 	signoff sim signoff/crustep.toml sparam --corner tt
 
-# Off-switch stress at +10 dBm, outside the locked rows
+# Off-switch stress at +10 dBm, outside the locked rows. It probes nets
+# inside the cells, whose names change after extraction, so it runs on the
+# schematic.
 stress: netlists
 	@for corner in tt ff_hot; do \
-	    signoff sim signoff/crustep.toml stress --corner $$corner || exit 1; \
+	    signoff sim signoff/crustep.toml stress --corner $$corner --schematic || exit 1; \
 	    cat build/signoff/crustep.sim.stress/spec/stress/$$corner/post.log; \
+	done
+
+# Shortest bench of each block at the crossing corners, outside CI
+CROSSINGS := ff_hot_1v62 ff_cold_1v98 ss_hot_rclow ff_cold_rchigh
+
+crossings: netlists cosim merged
+	@for corner in $(CROSSINGS); do \
+	    for bench in sparam idle settling; do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
 	done
 
 test: tcltest signoff
 
-tcltest:
+tcltest: layout
 	tclsh tests/all.tcl
 	@for bench in function settling; do \
 	    tclsh scripts/spi_stimulus.tcl $$bench | cmp -s - benches/$${bench}_stimulus.spice \
 	    || { echo "benches/$${bench}_stimulus.spice is stale: run make stimulus" >&2; exit 1; }; \
 	done
 
-signoff: netlists cosim
+signoff: netlists cosim layout merged
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

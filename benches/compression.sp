@@ -60,18 +60,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save env source pin rfin xdut.xrf.xcore.n1 xdut.xrf.xcore.n2 xdut.xrf.xcore.n3 rfout pout
+save env source pin rfin xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3 rfout pout
 let tstop = steps*hold
 foreach state 0 15
   alterparam code = $state
   reset
   * pico-ohm series resistance of the kit's junction diodes removed
   foreach island 1 2 3 4 5 6 7 8 9 10 11 12 13
-    altermod xdut.xrf.xdpw{$island}:diodeint rs = 0
-    altermod xdut.xrf.xddn{$island}:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
+    altermod xdut.xrf.xislands.xdpw{$island}:diodeint rs = 0
+    altermod xdut.xrf.xislands.xddn{$island}:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs = 0
   end
   op
-  let offset = abs(v(pin)) + abs(v(rfin)) + abs(v(xdut.xrf.xcore.n1)) + abs(v(xdut.xrf.xcore.n2)) + abs(v(xdut.xrf.xcore.n3)) + abs(v(rfout)) + abs(v(pout))
+  let offset = abs(v(pin)) + abs(v(rfin)) + abs(v(xdut.xrf.n1)) + abs(v(xdut.xrf.n2)) + abs(v(xdut.xrf.n3)) + abs(v(rfout)) + abs(v(pout))
   if offset > 1e-3
     echo "Error: false operating point, the RF nodes sum to $&offset V off 0 V"
   end

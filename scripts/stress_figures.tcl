@@ -13,16 +13,16 @@ source [file join $here envelope.tcl]
 # switch   state off  drain                    gate                   source                   body
 set switches {
     cell_6db/M1     1111  v(rfin)                  v(xdut.xrf.xcore.x6db.g1)    v(xdut.xrf.xcore.x6db.s)      v(xdut.xrf.pw1)
-    cell_6db/M2     1111  v(xdut.xrf.xcore.x6db.s) v(xdut.xrf.xcore.x6db.g2)    v(xdut.xrf.xcore.n1)          v(xdut.xrf.pw2)
+    cell_6db/M2     1111  v(xdut.xrf.xcore.x6db.s) v(xdut.xrf.xcore.x6db.g2)    v(xdut.xrf.n1)          v(xdut.xrf.pw2)
     cell_6db/M3     0000  v(xdut.xrf.xcore.x6db.a) v(xdut.xrf.xcore.x6db.g3)    v(xdut.xrf.xcore.x6db.m)      v(xdut.xrf.pw3)
     cell_6db/M4     0000  v(xdut.xrf.xcore.x6db.m) v(xdut.xrf.xcore.x6db.g4)    ground                        v(xdut.xrf.pw4)
-    cell_3db/M1     1111  v(xdut.xrf.xcore.n1)     v(xdut.xrf.xcore.x3db.g1)    v(xdut.xrf.xcore.n2)          v(xdut.xrf.pw5)
+    cell_3db/M1     1111  v(xdut.xrf.n1)     v(xdut.xrf.xcore.x3db.g1)    v(xdut.xrf.n2)          v(xdut.xrf.pw5)
     cell_3db/M2     0000  v(xdut.xrf.xcore.x3db.a) v(xdut.xrf.xcore.x3db.g2)    v(xdut.xrf.xcore.x3db.m)      v(xdut.xrf.pw6)
     cell_3db/M3     0000  v(xdut.xrf.xcore.x3db.m) v(xdut.xrf.xcore.x3db.g3)    ground                        v(xdut.xrf.pw7)
-    cell_1p5db/M1   1111  v(xdut.xrf.xcore.n2)     v(xdut.xrf.xcore.x1p5db.g1)  v(xdut.xrf.xcore.n3)          v(xdut.xrf.pw8)
+    cell_1p5db/M1   1111  v(xdut.xrf.n2)     v(xdut.xrf.xcore.x1p5db.g1)  v(xdut.xrf.n3)          v(xdut.xrf.pw8)
     cell_1p5db/M2   0000  v(xdut.xrf.xcore.x1p5db.arm) v(xdut.xrf.xcore.x1p5db.g2) v(xdut.xrf.xcore.x1p5db.stack) v(xdut.xrf.pw9)
     cell_1p5db/M3   0000  v(xdut.xrf.xcore.x1p5db.stack) v(xdut.xrf.xcore.x1p5db.g3) ground                  v(xdut.xrf.pw10)
-    cell_0p75db/M1  1111  v(xdut.xrf.xcore.n3)     v(xdut.xrf.xcore.x0p75db.g1) v(rfout)                      v(xdut.xrf.pw11)
+    cell_0p75db/M1  1111  v(xdut.xrf.n3)     v(xdut.xrf.xcore.x0p75db.g1) v(rfout)                      v(xdut.xrf.pw11)
     cell_0p75db/M2  0000  v(xdut.xrf.xcore.x0p75db.arm) v(xdut.xrf.xcore.x0p75db.g2) v(xdut.xrf.xcore.x0p75db.stack) v(xdut.xrf.pw12)
     cell_0p75db/M3  0000  v(xdut.xrf.xcore.x0p75db.stack) v(xdut.xrf.xcore.x0p75db.g3) ground               v(xdut.xrf.pw13)
 }

@@ -3,14 +3,15 @@
 * Attenuator cascade with its RF node bias
 * ---------------------------------------------------------------------------
 * Every p-well (pwN) and deep n-well island (dnwN) is a port, so the
-* junction diodes that the kit's models and Magic both lack can be added one
-* level up. Islands are numbered in signal order:
+* junction diodes that the kit's models lack can be added one level up. The
+* inner nodes n1 to n3 are ports too, for the line loads. Islands are
+* numbered in signal order:
 *   cell_6db     1 to 4    series stack 1 2, shunt stack 3 4
 *   cell_3db     5 to 7    series 5, shunt stack 6 7
 *   cell_1p5db   8 to 10   series 8, shunt stack 9 10
 *   cell_0p75db  11 to 13  series 11, shunt stack 12 13
 
-.subckt rf_core rfin rfout sh3 sh2 sh1 sh0 se3 se2 se1 se0 vdd vss
+.subckt rf_core rfin rfout sh3 sh2 sh1 sh0 se3 se2 se1 se0 vdd vss n1 n2 n3
 + pw1 dnw1 pw2 dnw2 pw3 dnw3 pw4 dnw4 pw5 dnw5 pw6 dnw6 pw7 dnw7
 + pw8 dnw8 pw9 dnw9 pw10 dnw10 pw11 dnw11 pw12 dnw12 pw13 dnw13
 
@@ -33,14 +34,4 @@ XRb2     n2    vss vss  sky130_fd_pr__res_xhigh_po_0p35 l=2.74 mult=1 m=1
 XRb3     n3    vss vss  sky130_fd_pr__res_xhigh_po_0p35 l=2.74 mult=1 m=1
 XRbout   rfout vss vss  sky130_fd_pr__res_xhigh_po_0p35 l=2.74 mult=1 m=1
 
-* ---------------------------------------------------------------------------
-* Line between cells
-* ---------------------------------------------------------------------------
-* Wire estimates for about 60 um of 10 um wide metal 5 over metal 3 ground
-* on each node. They go once the core is drawn and extracted.
-Cwin    rfin  vss  8f
-Cw1     n1    vss  8f
-Cw2     n2    vss  8f
-Cw3     n3    vss  8f
-Cwout   rfout vss  8f
 .ends rf_core

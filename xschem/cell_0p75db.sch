@@ -23,8 +23,8 @@ C {iopin.sym} -590 -220 0 0 {name=p11 lab=pw3}
 C {iopin.sym} -590 -190 0 0 {name=p12 lab=dnw3}
 T {series path} -320 -560 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -440 0 0 {name=R1a
-W=2
-L=1.148
+W=2.85
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=10}
@@ -33,8 +33,8 @@ C {lab_pin.sym} -300 -490 0 0 {name=l1 sig_type=std_logic lab=in}
 N -300 -410 -300 -390 {lab=tee}
 C {lab_pin.sym} -300 -390 0 0 {name=l2 sig_type=std_logic lab=tee}
 C {sky130_fd_pr/res_generic_po.sym} -60 -440 0 0 {name=R1b
-W=2
-L=1.148
+W=2.85
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=10}
@@ -47,14 +47,14 @@ in parallel. Every step resistor uses
 segments of the same 2 um width.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
 L=0.15
-W=275
-nf=55
+W=165
+nf=33
 mult=1
-ad=40.6
-pd=296.2
-as=40.6
-ps=296.2
-nrd=0.001055 nrs=0.001055
+ad=24.65
+pd=179.9
+as=24.65
+ps=179.9
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -67,19 +67,10 @@ C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 55 x 5 um. Ron of 2.8 ohm across
 5.7 ohm of arms keeps the reference
 loss from Ron near 0.15 dB.} 180 -365 0 0 0.2 0.2 {}
-C {capa.sym} 480 -440 0 0 {name=Cw_tee
-m=1
-value=5f}
-N 480 -470 480 -490 {lab=tee}
-C {lab_pin.sym} 480 -490 0 1 {name=l9 sig_type=std_logic lab=tee}
-N 480 -410 480 -390 {lab=vss}
-C {lab_pin.sym} 480 -390 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Cw: wire estimates, removed once
-the core is drawn.} 460 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
 W=2
-L=16.49
+L=14.01
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -90,7 +81,7 @@ C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
 T {R2: 409 ohm. With 20 ohm of stack Ron
 it sets the step, centred so that code
 1111 sits midway over the corners.} -320 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.14 L=4.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=3.21 L=3.21 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}
 N -60 -130 -60 -110 {lab=arm}
@@ -100,14 +91,14 @@ state the lag that the off stack
 gives the reference state.} -80 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=M2
 L=0.15
-W=75
-nf=15
+W=45
+nf=9
 mult=1
-ad=11.6
-pd=84.64
-as=11.6
-ps=84.64
-nrd=0.003867 nrs=0.003867
+ad=7.25
+pd=52.9
+as=7.25
+ps=52.9
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -119,7 +110,7 @@ C {lab_pin.sym} 220 -110 0 1 {name=l17 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 220 -160 0 1 {name=l18 sig_type=std_logic lab=pw2}
 T {M2: 15 x 5 um. Stack Ron 20 ohm,
 5% of R2.} 180 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=Ctop model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=Ctop model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 N 480 -190 480 -210 {lab=arm}
 C {lab_pin.sym} 480 -210 0 1 {name=l19 sig_type=std_logic lab=arm}
 N 480 -130 480 -110 {lab=stack}
@@ -128,14 +119,14 @@ T {Ctop: 21 fF. Trims the off-stack
 split to 50/50 at +10 dBm.} 460 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M3
 L=0.15
-W=75
-nf=15
+W=45
+nf=9
 mult=1
-ad=11.6
-pd=84.64
-as=11.6
-ps=84.64
-nrd=0.003867 nrs=0.003867
+ad=7.25
+pd=52.9
+as=7.25
+ps=52.9
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -158,22 +149,6 @@ C {lab_pin.sym} 480 90 0 0 {name=l26 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 460 40 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {Rmid: 37 k holds the stack
 node at 0 V (0.13 pF, 4.8 ns).} 460 115 0 0 0.2 0.2 {}
-C {capa.sym} 720 -160 0 0 {name=Cw_arm
-m=1
-value=5f}
-N 720 -190 720 -210 {lab=arm}
-C {lab_pin.sym} 720 -210 0 1 {name=l28 sig_type=std_logic lab=arm}
-N 720 -130 720 -110 {lab=vss}
-C {lab_pin.sym} 720 -110 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {capa.sym} 720 40 0 0 {name=Cw_stack
-m=1
-value=5f}
-N 720 10 720 -10 {lab=stack}
-C {lab_pin.sym} 720 -10 0 1 {name=l30 sig_type=std_logic lab=stack}
-N 720 70 720 90 {lab=vss}
-C {lab_pin.sym} 720 90 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {Cw: wire estimates, removed once
-the core is drawn.} 700 115 0 0 0.2 0.2 {}
 T {gate, body and island bias} -320 200 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -300 320 0 0 {name=Rg1
 L=1.8
@@ -271,13 +246,13 @@ Rb1 14 k: body of M1 0.44 pF (6.0 ns). Rb2, Rb3 26 k: bodies of 0.13 pF (3.2 ns)
 Rdnw1 29 k is lower than the other island resistors because the island of M1 is 0.20 pF (5.7 ns).
 Rdnw2, Rdnw3 37 k: islands of 0.07 pF (2.5 ns).
 The pw2dn and ps2dn diodes of each island are placed one level up, in crustep_rf.} -320 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=10 L=87 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=4 L=4 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1460 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Wiring estimate of the bypass branch:
 line taps, drain and source buses and via
 stacks of the series switch, 0.4 ohm.} 1500 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=10 L=65 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=4 L=17 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1460 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Wiring estimate of the shunt branch to

@@ -47,14 +47,14 @@ in parallel. Every step resistor uses
 segments of the same 2 um width.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
 L=0.15
-W=350
-nf=70
+W=210
+nf=42
 mult=1
-ad=50.75
-pd=370.3
-as=52.2
-ps=380.9
-nrd=0.0008286 nrs=0.0008286
+ad=30.45
+pd=222.2
+as=31.9
+ps=232.8
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -67,19 +67,10 @@ C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 70 x 5 um. Ron of 2.2 ohm across
 10 ohm of arms keeps the reference
 loss from Ron near 0.15 dB.} 180 -365 0 0 0.2 0.2 {}
-C {capa.sym} 480 -440 0 0 {name=Cw_tee
-m=1
-value=5f}
-N 480 -470 480 -490 {lab=tee}
-C {lab_pin.sym} 480 -490 0 1 {name=l9 sig_type=std_logic lab=tee}
-N 480 -410 480 -390 {lab=vss}
-C {lab_pin.sym} 480 -390 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Cw: wire estimates, removed once
-the core is drawn.} 460 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
 W=2
-L=8.96
+L=8.00
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -90,7 +81,7 @@ C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
 T {R2: 222 ohm. With 12 ohm of stack Ron
 it sets the step, centred so that code
 1111 sits midway over the corners.} -320 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=5.18 L=5.18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=4.01 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}
 N -60 -130 -60 -110 {lab=arm}
@@ -100,14 +91,14 @@ state the lag that the off stack
 gives the reference state.} -80 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=M2
 L=0.15
-W=140
-nf=28
+W=85
+nf=17
 mult=1
-ad=20.3
-pd=148.1
-as=21.75
-ps=158.7
-nrd=0.002071 nrs=0.002071
+ad=13.05
+pd=95.22
+as=13.05
+ps=95.22
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -120,7 +111,7 @@ C {lab_pin.sym} 220 -160 0 1 {name=l18 sig_type=std_logic lab=pw2}
 T {M2: 28 x 5 um. Stack Ron 12 ohm,
 5% of R2. Wider than M3 to help
 the off-state split.} 180 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=Ctop model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=Ctop model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 N 480 -190 480 -210 {lab=arm}
 C {lab_pin.sym} 480 -210 0 1 {name=l19 sig_type=std_logic lab=arm}
 N 480 -130 480 -110 {lab=stack}
@@ -129,14 +120,14 @@ T {Ctop: 21 fF. Trims the off-stack
 split to 50/50 at +10 dBm.} 460 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M3
 L=0.15
-W=120
-nf=24
+W=75
+nf=15
 mult=1
-ad=17.4
-pd=127
-as=18.85
-ps=137.5
-nrd=0.002417 nrs=0.002417
+ad=11.6
+pd=84.64
+as=11.6
+ps=84.64
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -159,22 +150,6 @@ C {lab_pin.sym} 480 90 0 0 {name=l26 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 460 40 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {Rmid: 37 k holds the stack
 node at 0 V (0.21 pF, 7.3 ns).} 460 115 0 0 0.2 0.2 {}
-C {capa.sym} 720 -160 0 0 {name=Cw_arm
-m=1
-value=5f}
-N 720 -190 720 -210 {lab=arm}
-C {lab_pin.sym} 720 -210 0 1 {name=l28 sig_type=std_logic lab=arm}
-N 720 -130 720 -110 {lab=vss}
-C {lab_pin.sym} 720 -110 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {capa.sym} 720 40 0 0 {name=Cw_stack
-m=1
-value=5f}
-N 720 10 720 -10 {lab=stack}
-C {lab_pin.sym} 720 -10 0 1 {name=l30 sig_type=std_logic lab=stack}
-N 720 70 720 90 {lab=vss}
-C {lab_pin.sym} 720 90 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {Cw: wire estimates, removed once
-the core is drawn.} 700 115 0 0 0.2 0.2 {}
 T {gate, body and island bias} -320 200 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -300 320 0 0 {name=Rg1
 L=1.8
@@ -272,13 +247,13 @@ Rb1 14 k: body of M1 0.56 pF (7.5 ns). Rb2, Rb3 26 k: bodies of 0.23 and 0.20 pF
 Rdnw1 29 k is lower than the other island resistors because the island of M1 is 0.24 pF (7.0 ns).
 Rdnw2, Rdnw3 37 k: islands of 0.11 pF (4.0 ns).
 The pw2dn and ps2dn diodes of each island are placed one level up, in crustep_rf.} -320 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=10 L=87 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=4 L=4 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1460 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Wiring estimate of the bypass branch:
 line taps, drain and source buses and via
 stacks of the series switch, 0.4 ohm.} 1500 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=10 L=65 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=4 L=17 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1460 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Wiring estimate of the shunt branch to

@@ -33,46 +33,32 @@ C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res
 C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
 T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=3.902 model=res_generic_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.19 model=res_generic_po spiceprefix=X mult=2}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
 T {23.9 ohm bridge, two segments in parallel.
 Above the ideal 20.6 ohm to cover the
 reference-state loss and centre code 1111.} -60 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=8.964 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=8.34 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
 T {109.5 ohm, matched to the bridge, less the
 4.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=8.51 L=8.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=6.59 L=6.59 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
 T {150 fF. Gives the attenuation state the lag
 that the off stack gives the reference state.} 740 -980 0 0 0.20 0.20 {}
-T {Wire load estimates} -950 -780 0 0 0.40 0.40 {}
-L 4 -950 -755 250 -755 {}
-C {capa.sym} -900 -650 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} -900 -680 3 0 {name=l11 sig_type=std_logic lab=t}
-C {lab_pin.sym} -900 -620 1 0 {name=l12 sig_type=std_logic lab=vss}
-T {Wire estimate} -860 -680 0 0 0.20 0.20 {}
-C {capa.sym} -500 -650 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} -500 -680 3 0 {name=l13 sig_type=std_logic lab=a}
-C {lab_pin.sym} -500 -620 1 0 {name=l14 sig_type=std_logic lab=vss}
-T {Wire estimate} -460 -680 0 0 0.20 0.20 {}
-C {capa.sym} -100 -650 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} -100 -680 3 0 {name=l15 sig_type=std_logic lab=m}
-C {lab_pin.sym} -100 -620 1 0 {name=l16 sig_type=std_logic lab=vss}
-T {Wire estimate} -60 -680 0 0 0.20 0.20 {}
 T {Switches} -950 -480 0 0 0.40 0.40 {}
 L 4 -950 -455 650 -455 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -350 0 0 {name=M1 L=0.15 W=400 nf=80 mult=1 ad=58 as=59.45 pd=423.2 ps=433.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -350 0 0 {name=M1 L=0.15 W=240 nf=48 mult=1 ad=34.8 as=36.25 pd=253.9 ps=264.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -380 0 1 {name=l17 sig_type=std_logic lab=in_strap}
 C {lab_pin.sym} -920 -350 0 0 {name=l18 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -880 -320 0 1 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} -880 -350 0 1 {name=l20 sig_type=std_logic lab=pw1}
 T {400 um (80 x 5 um), 1.6 ohm on.
 Sets the reference-state loss.} -760 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=350 nf=70 mult=1 ad=50.75 as=52.2 pd=370.3 ps=380.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=210 nf=42 mult=1 ad=30.45 as=31.9 pd=222.2 ps=232.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -380 0 1 {name=l21 sig_type=std_logic lab=a}
 C {lab_pin.sym} -520 -350 0 0 {name=l22 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -480 -320 0 1 {name=l23 sig_type=std_logic lab=m}
@@ -80,7 +66,7 @@ C {lab_pin.sym} -480 -350 0 1 {name=l24 sig_type=std_logic lab=pw2}
 T {350 um (70 x 5 um), top of the shunt
 stack. 1.6 times M3 so that the off
 stack splits 50/50.} -360 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=220 nf=44 mult=1 ad=31.9 as=33.35 pd=232.8 ps=243.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=135 nf=27 mult=1 ad=20.3 as=20.3 pd=148.1 ps=148.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l25 sig_type=std_logic lab=m}
 C {lab_pin.sym} -120 -350 0 0 {name=l26 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -80 -320 0 1 {name=l27 sig_type=std_logic lab=vss_strap}
@@ -155,13 +141,13 @@ C {lab_pin.sym} -100 580 1 0 {name=l57 sig_type=std_logic lab=dnw3}
 C {lab_pin.sym} -120 550 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {46.6 k, 6.5 ns with the
 island} -60 520 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1100 -350 0 0 {name=RWB W=10 L=87 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1100 -350 0 0 {name=RWB W=10 L=6.05 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Wiring estimate of the bypass branch:
 line taps, drain and source buses and via
 stacks of the series switch, 0.4 ohm.} 1140 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1100 50 0 0 {name=RWS W=10 L=65 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1100 50 0 0 {name=RWS W=10 L=13.41 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1100 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Wiring estimate of the shunt branch to

@@ -35,43 +35,25 @@ C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res
 C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
 T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.738 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=5.20 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
 T {58.0 ohm bridge, above the ideal 49.8 ohm to
 cover the reference-state loss. Centred so that
 code 1111 sits midway between ss_cold and ff_hot.} -60 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.495 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.18 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
 T {42.7 ohm, matched to the bridge, less the
 4.9 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=7.44 L=7.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
 T {190 fF. Gives the attenuation state the lag
 that the off stacks give the reference state.} 740 -980 0 0 0.20 0.20 {}
-T {Wire load estimates} -950 -780 0 0 0.40 0.40 {}
-L 4 -950 -755 650 -755 {}
-C {capa.sym} -900 -650 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} -900 -680 3 0 {name=l11 sig_type=std_logic lab=t}
-C {lab_pin.sym} -900 -620 1 0 {name=l12 sig_type=std_logic lab=vss}
-T {Wire estimate} -860 -680 0 0 0.20 0.20 {}
-C {capa.sym} -500 -650 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} -500 -680 3 0 {name=l13 sig_type=std_logic lab=a}
-C {lab_pin.sym} -500 -620 1 0 {name=l14 sig_type=std_logic lab=vss}
-T {Wire estimate} -460 -680 0 0 0.20 0.20 {}
-C {capa.sym} -100 -650 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} -100 -680 3 0 {name=l15 sig_type=std_logic lab=m}
-C {lab_pin.sym} -100 -620 1 0 {name=l16 sig_type=std_logic lab=vss}
-T {Wire estimate} -60 -680 0 0 0.20 0.20 {}
-C {capa.sym} 300 -650 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 300 -680 3 0 {name=l17 sig_type=std_logic lab=s}
-C {lab_pin.sym} 300 -620 1 0 {name=l18 sig_type=std_logic lab=vss}
-T {Wire estimate} 340 -680 0 0 0.20 0.20 {}
 T {Switches} -950 -480 0 0 0.40 0.40 {}
 L 4 -950 -455 2250 -455 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -350 0 0 {name=M1 L=0.15 W=420 nf=84 mult=1 ad=60.9 as=62.35 pd=444.4 ps=454.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -350 0 0 {name=M1 L=0.15 W=255 nf=51 mult=1 ad=37.7 as=37.7 pd=275.1 ps=275.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -380 0 1 {name=l19 sig_type=std_logic lab=in_strap}
 C {lab_pin.sym} -920 -350 0 0 {name=l20 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -880 -320 0 1 {name=l21 sig_type=std_logic lab=s}
@@ -79,13 +61,13 @@ C {lab_pin.sym} -880 -350 0 1 {name=l22 sig_type=std_logic lab=pw1}
 T {2 x 420 um (84 x 5 um), in side.
 3.0 ohm in series. Wider adds body and
 island load that spoils S11.} -760 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=420 nf=84 mult=1 ad=60.9 as=62.35 pd=444.4 ps=454.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=255 nf=51 mult=1 ad=37.7 as=37.7 pd=275.1 ps=275.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -380 0 1 {name=l23 sig_type=std_logic lab=s}
 C {lab_pin.sym} -520 -350 0 0 {name=l24 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -480 -320 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} -480 -350 0 1 {name=l26 sig_type=std_logic lab=pw2}
 T {Stack partner of M1} -360 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=260 nf=52 mult=1 ad=37.7 as=39.15 pd=275.1 ps=285.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=165 nf=33 mult=1 ad=24.65 as=24.65 pd=179.9 ps=179.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l27 sig_type=std_logic lab=a}
 C {lab_pin.sym} -120 -350 0 0 {name=l28 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -80 -320 0 1 {name=l29 sig_type=std_logic lab=m}
@@ -93,19 +75,19 @@ C {lab_pin.sym} -80 -350 0 1 {name=l30 sig_type=std_logic lab=pw3}
 T {260 um (52 x 5 um), top of the shunt
 stack. The stack is 4.9 ohm on. Wider
 costs reference-state S11.} 40 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=M4 L=0.15 W=260 nf=52 mult=1 ad=37.7 as=39.15 pd=275.1 ps=285.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=M4 L=0.15 W=165 nf=33 mult=1 ad=24.65 as=24.65 pd=179.9 ps=179.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 1 {name=l31 sig_type=std_logic lab=m}
 C {lab_pin.sym} 280 -350 0 0 {name=l32 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 320 -320 0 1 {name=l33 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 320 -350 0 1 {name=l34 sig_type=std_logic lab=pw4}
 T {260 um, bottom of the shunt stack} 440 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CS model=cap_mim_m3_1 W=8.22 L=8.22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CS model=cap_mim_m3_1 W=6.37 L=6.37 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -380 3 0 {name=l35 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -320 1 0 {name=l36 sig_type=std_logic lab=s}
 T {140 fF. Out swings half as far as in, so
 the off series stack needs this to split
 51/49.} 740 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -350 0 0 {name=CT model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -350 0 0 {name=CT model=cap_mim_m3_1 W=3.18 L=3.18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -380 3 0 {name=l37 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1100 -320 1 0 {name=l38 sig_type=std_logic lab=m}
 T {36 fF. Splits the off shunt
@@ -196,13 +178,13 @@ C {lab_pin.sym} 300 520 3 0 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 580 1 0 {name=l79 sig_type=std_logic lab=dnw4}
 C {lab_pin.sym} 280 550 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {As RDNW3} 340 520 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 2300 -350 0 0 {name=RWB W=10 L=87 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 2300 -350 0 0 {name=RWB W=10 L=6.05 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 2300 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Wiring estimate of the bypass branch:
 line taps, drain and source buses and via
 stacks of the series switch, 0.4 ohm.} 2340 -380 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 2300 50 0 0 {name=RWS W=10 L=65 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 2300 50 0 0 {name=RWS W=10 L=12.57 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Wiring estimate of the shunt branch to

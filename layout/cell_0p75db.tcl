@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# cell_0p75db.tcl
+# Layout of the 0.75 dB switched T cell
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Device sizes, from build/r1/cell_0p75db.spice
+# ---------------------------------------------------------------------------
+
+set cell     cell_0p75db
+set r1_w     2.85
+set r1_l     1.65
+set r1_m     10
+set r2_w     2.0
+set r2_l     14.01
+set cph_w    3.21
+set ctop_w   2.4
+set finger   5.0
+set m1_nf    33
+set m1_rows  2        ;# rows that give the smallest island
+set m2_nf    9
+set m2_rows  1
+set m3_nf    9
+set m3_rows  1
+set rg1_l    1.8
+set rg2_l    3.5
+set rg3_l    3.5
+set rb1_l    1.9
+set rb2_l    3.5
+set rb3_l    3.5
+set rdnw1_l  4.0
+set rdnw2_l  5.0
+set rdnw3_l  5.0
+set rmid_l   5.0
+set rwb_w    4.0      ;# metal-4 straps, the floor plan follows their lengths
+set rwb_l    4.0
+set rws_w    4.0
+set rws_l    17.0
+
+source [file join [file dirname [file normalize [info script]]] switched_t.tcl]

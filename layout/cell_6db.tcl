@@ -1,0 +1,337 @@
+# ---------------------------------------------------------------------------
+# cell_6db.tcl
+# Layout of the 6 dB bridged-T cell
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] island.tcl]
+set cell cell_6db
+
+# ---------------------------------------------------------------------------
+# Device sizes, from build/r1/cell_6db.spice
+# ---------------------------------------------------------------------------
+set finger_w     5.0     ;# um, every switch finger
+set series_nf    51      ;# M1 M2, 255 um
+set series_rows  3
+set shunt_nf     33      ;# M3 M4, 165 um
+set shunt_rows   2
+set step_w       4.0     ;# RA1 RA2 RB RS, res_generic_po
+set ra_l         4.09
+set rb_l         5.20
+set rs_l         3.18
+set cph_side     7.44
+set cs_side      6.37
+set ct_side      3.18
+set rmid1_l      1.33    ;# res_xhigh_po_0p35 from here on
+set rmid2_l      2.38
+set rg12_l       1.52
+set rg34_l       2.44
+set rpw12_l      1.43
+set rpw34_l      2.23
+set rdnw12_l     3.93
+set rdnw34_l     5.51
+set rwb_w        10.0    ;# res_generic_m4, the drawn in strap
+set rwb_l        6.05
+set rws_w        10.0    ;# res_generic_m4, the drawn vss strap
+set rws_l        12.57
+
+# ---------------------------------------------------------------------------
+# Floor plan
+# ---------------------------------------------------------------------------
+# The arm and bridge resistors and CS sit in the gap between M1 and M2, so
+# in and out reach them over the islands on metal 5 and not over substrate.
+set line_w   10.0        ;# metal-4 RF line at the edges
+set clear     5.5        ;# island outline to the cell edge
+set stub      2.4        ;# plain metal 4 of the in port, left of RWB
+set spine_w   0.8
+set space     0.35       ;# between kit devices
+set cap_space 1.1        ;# CS outline to the resistor heads (capm.11)
+
+lassign [island::size $finger_w $series_nf $series_rows] series_w series_h
+lassign [island::size $finger_w $shunt_nf $shunt_rows] shunt_w shunt_h
+set gap      [expr {max($clear, $cs_side + 1.86 + 2 * $space, 2 * $step_w + 0.3 + 2 * $space)}]
+set x_m1     [expr {max($clear, $stub + $rwb_l - 0.05)}]
+set x_m2     [expr {$x_m1 + $series_w + $gap}]
+set width    [expr {$x_m2 + $series_w + $clear}]
+set x_gap    [expr {$x_m1 + $series_w + $gap / 2.0}]
+set x_left   [expr {$x_gap - 0.15 - $step_w / 2.0}]
+set x_right  [expr {$x_gap + 0.15 + $step_w / 2.0}]
+set x_m4     [expr {$width - $clear - $shunt_w}]
+set x_m3     [expr {$x_m4 - $clear - $shunt_w}]
+set x_sh     [expr {$x_m2 + $series_w + 0.6}]
+set x_vdd    [expr {$x_sh + $spine_w + 0.5}]
+set x_vss    [expr {$x_vdd + $spine_w + 0.5}]
+
+set y_series [expr {-$series_h / 2.0}]
+set cs_h     [expr {$cs_side + 0.4}]
+set rb_bot   [expr {$cs_h / 2.0 + $cap_space}]
+set ra_top   [expr {-$cs_h / 2.0 - $cap_space}]
+set ra_bot   [expr {$ra_top - $ra_l - 4.3}]
+set rs_top   [expr {$ra_bot - $space}]
+set rs_bot   [expr {$rs_top - $rs_l - 4.3}]
+set cph_top  [expr {$y_series - 0.5}]
+set cph_bot  [expr {$cph_top - $cph_side - 0.4}]
+set y_shunt  [expr {min($rs_bot, $cph_bot, $y_series - $clear) - 0.5 - $shunt_h}]
+
+set bias_bot [expr {-$y_series + 0.5}]
+set y_vss1   [expr {$bias_bot + $rpw12_l - 0.16 + 4.32 + 1.0}]
+set y_vdd1   [expr {$bias_bot + $rdnw12_l - 0.16 + 4.32 + 1.0}]
+set y_se     [expr {$y_vdd1 + 1.0}]
+set y_top    [expr {$y_se + 0.9}]
+set bias_top [expr {$y_shunt - 0.5}]
+set y_sh     [expr {$bias_top - ($rg34_l - 0.16 + 4.32) - 1.0}]
+set y_vdd2   [expr {$bias_top - ($rdnw34_l - 0.16 + 4.32) - 1.0}]
+set y_rail   [expr {min($y_vdd2 - 1.0, $y_shunt - $rws_l)}]
+set y_bottom [expr {$y_rail - 3.0}]
+
+load $cell -silent
+box 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# Series stack M1 M2 with CS
+# ---------------------------------------------------------------------------
+set m1 [island::draw $cell 1 $finger_w $series_nf $series_rows $x_m1 $y_series taps top]
+set m2 [island::draw $cell 2 $finger_w $series_nf $series_rows $x_m2 $y_series taps top]
+island::strap [dict get $m1 drain]
+island::strap [dict get $m1 source]
+island::strap [dict get $m2 drain]
+island::strap [dict get $m2 source]
+
+# CS bottom plate bridges the source of M1 and the drain of M2
+set cs [island::mim CS $cs_side [expr {$x_gap - ($cs_side + 1.86) / 2.0}] [expr {-$cs_h / 2.0}]]
+lassign $cs cs_x1 cs_y1 cs_x2 cs_y2
+lassign [dict get $m1 source] sx1 sy1 sx2 sy2
+lassign [dict get $m2 drain] dx1 dy1 dx2 dy2
+island::rect m3 $sx1 $cs_y1 $dx2 $cs_y2
+island::rect m2 $sx1 [expr {$cs_y1 + 0.2}] $dx2 [expr {$cs_y2 - 0.2}]
+foreach x [list $sx1 [expr {$dx2 - 1.4}]] {
+    island::rect via2 [expr {$x + 0.2}] [expr {$cs_y1 + 0.4}] [expr {$x + 1.2}] [expr {$cs_y2 - 0.4}]
+}
+island::net s metal3 [expr {$sx1 + 0.7}] 0
+
+# In port, RWB and the drain of M1
+lassign [dict get $m1 drain] ix1 iy1 ix2 iy2
+island::rect m4 0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]
+island::rect rm4 $stub [expr {-$rwb_w / 2.0}] $ix1 [expr {$rwb_w / 2.0}]
+island::net in_strap metal4 [expr {$ix1 + 0.7}] 0
+set rwb_length [expr {$ix1 - $stub}]
+
+# Out line from the source of M2 to the edge
+lassign [dict get $m2 source] ox1 oy1 ox2 oy2
+island::rect m4 $ox1 [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+
+# ---------------------------------------------------------------------------
+# Bridge and arms in the gap
+# ---------------------------------------------------------------------------
+set rb  [island::generic RB  $step_w $rb_l $x_left  [expr {$rb_bot + $rb_l + 4.3}]]
+set ra1 [island::generic RA1 $step_w $ra_l $x_left  $ra_top]
+set ra2 [island::generic RA2 $step_w $ra_l $x_right $ra_top]
+
+# In: metal 5 over RWB and M1 to the bottom of RB and the top of RA1,
+# and metal 4 down to the CS top plate
+set rb_in  [island::head $rb  bottom 5 1.6 1.6]
+set ra1_in [island::head $ra1 top 5 1.6 1.6]
+island::stack 0.8 -2.0 2.4 2.0 4 5
+island::rect m5 0.8 [lindex $ra1_in 1] [lindex $rb_in 2] [lindex $rb_in 3]
+island::rect m4 [lindex $rb_in 0] [expr {$cs_y2 - 0.6}] [lindex $rb_in 2] [lindex $rb_in 1]
+island::rect m4 [lindex $ra1_in 0] [lindex $ra1_in 3] [lindex $ra1_in 2] [expr {$cs_y1 + 0.6}]
+
+# Out: metal 5 over M2 from its source to the top of RB and of RA2. The
+# plate stays off the drain strap of M2 but for two crossings, because
+# out over s adds to the off capacitance of M2.
+set rb_out  [island::head $rb  top 5 1.6 1.6]
+set ra2_out [island::head $ra2 top 5 1.6 1.6]
+set plate_x [expr {$dx2 + 0.5}]
+island::stack [expr {$ox1 - 0.1}] [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {$line_w / 2.0}] 4 5
+island::rect m5 $plate_x [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {-$y_series - 1.5}]
+island::rect m5 [lindex $rb_out 0] [expr {[lindex $rb_in 3] + 1.6}] [expr {$plate_x + 2.0}] [lindex $rb_out 3]
+island::rect m5 [lindex $ra2_out 0] [lindex $ra2_out 1] $plate_x [expr {[lindex $ra2_out 1] + 3.0}]
+
+# Tee: bottoms of RA1 and RA2 and the top of RS, joined on metal 1
+set rs [island::generic RS $step_w $rs_l $x_gap $rs_top]
+island::rect m1 [expr {[lindex $ra1 0] + 0.1}] [expr {[lindex $ra1 1] + 0.1}] \
+    [expr {[lindex $ra2 2] - 0.1}] [expr {[lindex $ra1 1] + 2.0}]
+island::rect m1 [expr {[lindex $rs 0] + 0.1}] [expr {[lindex $rs 3] - 2.0}] \
+    [expr {[lindex $rs 2] - 0.1}] [expr {[lindex $ra1 1] + 1.0}]
+set ra1_t [island::head $ra1 bottom 4]
+island::net t metal1 $x_gap [expr {[lindex $ra1 1] + 0.5}]
+
+# ---------------------------------------------------------------------------
+# Shunt arm: CPH under M1, stack M3 M4 with CT
+# ---------------------------------------------------------------------------
+# CPH is mirrored so that its bottom-plate strap faces M3 and its top
+# plate faces the tee.
+set cph [island::mim CPH $cph_side [expr {$x_m1 + $series_w - $cph_side - 1.86}] $cph_bot]
+set cph [island::mirror CPH]
+lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
+island::rect m4 [expr {$cph_x2 - 1.0}] [expr {$cph_y2 - 1.2}] [lindex $ra1_t 2] [lindex $ra1_t 3]
+
+set m3 [island::draw $cell 3 $finger_w $shunt_nf $shunt_rows $x_m3 $y_shunt gate bottom]
+set m4 [island::draw $cell 4 $finger_w $shunt_nf $shunt_rows $x_m4 $y_shunt gate bottom]
+lassign [dict get $m3 drain]  ax1 ay1 ax2 ay2
+lassign [dict get $m3 source] mx1 my1 mx2 my2
+lassign [dict get $m4 drain]  nx1 ny1 nx2 ny2
+lassign [dict get $m4 source] vx1 vy1 vx2 vy2
+island::strap [dict get $m3 source]
+island::strap [dict get $m4 drain]
+island::strap [dict get $m4 source]
+
+# CT on the bridge between M3 and M4
+set y_mid [expr {($my1 + $my2) / 2.0}]
+set ct [island::mim CT $ct_side [expr {($mx2 + $nx1) / 2.0 - ($ct_side + 1.86) / 2.0}] \
+    [expr {$y_mid - ($ct_side + 0.4) / 2.0}]]
+lassign $ct ct_x1 ct_y1 ct_x2 ct_y2
+set lane_x1 [expr {$ct_x1 + 0.9}]
+set lane_x2 [expr {$lane_x1 + 1.6}]
+island::rect m3 $mx1 $my1 $nx2 $my2
+island::rect m4 [expr {$ct_x2 - 0.48}] $ct_y1 [expr {$nx1 + 0.2}] $ct_y2
+foreach {xa xb} [list $mx1 [expr {$lane_x1 - 0.4}] [expr {$lane_x2 + 0.4}] $nx2] {
+    foreach {ya yb} [list $my1 [expr {$ct_y1 - 0.4}] [expr {$ct_y2 + 0.4}] $my2] {
+        island::rect m4 $xa $ya $xb $yb
+        island::rect via3 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
+    }
+}
+island::net m metal3 [expr {$mx2 - 0.5}] $y_mid
+
+# Arm node: metal 5 over M3 joins the bottom of RS, the CPH strap, the
+# top plate of CT and the drain of M3
+set band [expr {$cph_y1 - 0.2}]
+set rs_a [island::head $rs bottom 5 1.6 1.6]
+island::rect m3 $ax1 $ay1 [expr {$ax1 + 1.6}] $ay2
+island::stack $ax1 $ay1 [expr {$ax1 + 1.6}] $ay2 3 5
+island::rect m4 [expr {$cph_x1 + 0.02}] [expr {$band - 1.0}] [expr {$cph_x1 + 0.5}] [expr {$cph_y1 + 1.0}]
+island::stack $cph_x1 [expr {$band - 1.6}] [expr {$cph_x1 + 1.6}] $band 4 5
+island::rect m4 $lane_x1 [expr {$ct_y2 - 0.6}] $lane_x2 [expr {$band - 1.6}]
+island::stack $lane_x1 [expr {$band - 3.2}] $lane_x2 [expr {$band - 1.6}] 4 5
+island::rect m5 $ax1 [expr {$ay1 + 0.5}] [expr {$mx1 - 0.2}] $band
+island::rect m5 $ax1 [expr {$ay2 - 2.0}] $lane_x2 $band
+island::rect m5 [lindex $rs_a 0] [expr {$ay2 - 2.0}] [lindex $rs_a 2] [lindex $rs_a 3]
+island::net a metal5 [expr {$ax1 + 0.8}] [expr {($ay1 + $ay2) / 2.0}]
+
+# ---------------------------------------------------------------------------
+# Series bias above the stack
+# ---------------------------------------------------------------------------
+set gates {}
+foreach index {1 2} sw [list $m1 $m2] {
+    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
+    set xc [expr {($gx1 + $gx2) / 2.0}]
+    set rg [island::xhigh RG$index $rg12_l $xc [expr {$bias_bot + $rg12_l - 0.16 + 4.32}]]
+    island::rect m1 $gx1 [expr {$gy2 - 0.5}] $gx2 [expr {[lindex $rg 1] + 1.0}]
+    island::net g$index metal1 $xc [expr {$gy2 - 0.2}]
+    island::pad_to $rg top $y_se
+    lappend gates $xc
+
+    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
+    set xc [expr {$rx1 + 1.2}]
+    set r [island::xhigh RDNW$index $rdnw12_l $xc [expr {$bias_bot + $rdnw12_l - 0.16 + 4.32}]]
+    island::rect m1 [expr {$xc - 0.2}] $ry1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
+    island::pad_to $r top $y_vdd1
+
+    lassign [dict get $sw tap] tx1 ty1 tx2 ty2
+    set xc [expr {$tx2 - 0.5}]
+    set r [island::xhigh RPW$index $rpw12_l $xc [expr {$bias_bot + $rpw12_l - 0.16 + 4.32}]]
+    island::rect m1 [expr {$xc - 0.2}] $ty1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
+    island::pad_to $r top $y_vss1
+}
+
+# RMID1 from the drain strap of M2
+set xc [expr {$dx1 + 0.6}]
+set r [island::xhigh RMID1 $rmid1_l $xc [expr {$bias_bot + $rmid1_l - 0.16 + 4.32}]]
+island::rect m3 [expr {$xc - 0.3}] [expr {$dy2 - 1.0}] [expr {$xc + 0.3}] [expr {[lindex $r 1] + 1.3}]
+island::stack [expr {$xc - 0.3}] [expr {[lindex $r 1] + 0.5}] [expr {$xc + 0.3}] [expr {[lindex $r 1] + 1.3}] 1 3
+island::pad_to $r top $y_vss1
+
+lassign $gates g1_x g2_x
+island::rect m2 [expr {$g1_x - 0.25}] [expr {$y_se - 0.4}] [expr {$g2_x + 0.25}] [expr {$y_se + 0.4}]
+set se_x [expr {($g1_x + $g2_x) / 2.0}]
+island::rect m2 [expr {$se_x - 0.5}] $y_se [expr {$se_x + 0.5}] $y_top
+island::pin se metal2 [expr {$se_x - 0.5}] [expr {$y_top - 0.5}] [expr {$se_x + 0.5}] $y_top
+foreach {y_line x_line} [list $y_vdd1 $x_vdd $y_vss1 $x_vss] {
+    island::rect m2 [expr {$x_m1 + 1.0}] [expr {$y_line - 0.4}] [expr {$x_line + $spine_w}] [expr {$y_line + 0.4}]
+    island::stack $x_line [expr {$y_line - 0.4}] [expr {$x_line + $spine_w}] [expr {$y_line + 0.4}] 2 3
+}
+
+# ---------------------------------------------------------------------------
+# Shunt bias under the stack, vss straight to the rail
+# ---------------------------------------------------------------------------
+set gates {}
+foreach index {3 4} sw [list $m3 $m4] {
+    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
+    set xc [expr {($gx1 + $gx2) / 2.0}]
+    lappend gates $xc
+    set rg [island::xhigh RG$index $rg34_l $xc $bias_top]
+    island::rect m1 $gx1 [expr {[lindex $rg 3] - 1.0}] $gx2 [expr {$gy1 + 0.5}]
+    island::net g$index metal1 $xc [expr {$gy1 + 0.2}]
+    island::pad_to $rg bottom $y_sh
+
+    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
+    set xc [expr {$rx1 + 1.2}]
+    set r [island::xhigh RDNW$index $rdnw34_l $xc $bias_top]
+    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ry2
+    island::pad_to $r bottom $y_vdd2
+
+    lassign [dict get $sw tap] tx1 ty1 tx2 ty2
+    set xc [expr {$tx2 - 0.5}]
+    set r [island::xhigh RPW$index $rpw34_l $xc $bias_top]
+    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ty2
+    island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+}
+
+# RMID2 from the bridge between M3 and M4
+set xc [expr {$lane_x2 + 1.0}]
+set r [island::xhigh RMID2 $rmid2_l $xc $bias_top]
+island::rect m3 [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {$my1 + 1.0}]
+island::stack [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {[lindex $r 3] - 0.5}] 1 3
+island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+
+island::rect m2 [expr {[lindex $gates 0] - 0.25}] [expr {$y_sh - 0.4}] [expr {$x_sh + $spine_w}] [expr {$y_sh + 0.4}]
+island::stack $x_sh [expr {$y_sh - 0.4}] [expr {$x_sh + $spine_w}] [expr {$y_sh + 0.4}] 2 3
+island::rect m2 [expr {$x_m3 + 2.0}] [expr {$y_vdd2 - 0.4}] [expr {$x_vdd + $spine_w}] [expr {$y_vdd2 + 0.4}]
+island::stack $x_vdd [expr {$y_vdd2 - 0.4}] [expr {$x_vdd + $spine_w}] [expr {$y_vdd2 + 0.4}] 2 3
+
+# Source of M4 through RWS to the rail, over the spines and the bias
+# resistors of M4. Its top edge runs along the bottom of the ring.
+set rws_x2 [expr {$x_vss + $spine_w + 0.5}]
+set rws_x1 [expr {$rws_x2 - $rws_w}]
+set rws_top [expr {$y_rail + $rws_l}]
+island::stack $vx1 $rws_top $rws_x2 $vy2 4 5
+island::rect m4 $rws_x1 $rws_top $rws_x2 [expr {$rws_top + 0.6}]
+island::net vss_strap metal4 [expr {$rws_x2 - 0.5}] [expr {$rws_top + 0.3}]
+island::rect rm4 $rws_x1 $y_rail $rws_x2 $rws_top
+set rws_length [expr {$rws_top - $y_rail}]
+island::rect m4 $rws_x1 [expr {$y_bottom + 0.2}] $rws_x2 $y_rail
+island::stack [expr {$rws_x1 + 0.2}] [expr {$y_bottom + 0.2}] [expr {$rws_x2 - 0.2}] [expr {$y_rail - 0.2}] 2 4
+
+# ---------------------------------------------------------------------------
+# Spines and rail
+# ---------------------------------------------------------------------------
+# The spines cross the out line on metal 2, which couples to metal 4 at a
+# quarter of the rate of metal 3.
+set cross [expr {$line_w / 2.0 + 1.2}]
+foreach {x y1 y2} [list $x_sh $y_sh [expr {$y_top - 0.5}] \
+                        $x_vdd $y_vdd2 [expr {$y_top - 0.5}] \
+                        $x_vss [expr {$y_bottom + 0.2}] [expr {$y_vss1 + 0.4}]] {
+    island::rect m3 $x $y1 [expr {$x + $spine_w}] [expr {-$cross}]
+    island::rect m3 $x $cross [expr {$x + $spine_w}] $y2
+    island::rect m2 $x [expr {-$cross}] [expr {$x + $spine_w}] $cross
+    island::stack $x [expr {-$cross}] [expr {$x + $spine_w}] [expr {-$cross + 0.8}] 2 3
+    island::stack $x [expr {$cross - 0.8}] [expr {$x + $spine_w}] $cross 2 3
+}
+island::stack $x_vss [expr {$y_bottom + 0.2}] [expr {$x_vss + $spine_w}] [expr {$y_rail - 0.2}] 2 3
+foreach name {sh vdd} x [list $x_sh $x_vdd] {
+    island::stack $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] [expr {$y_top - 0.5}] 2 3
+    island::rect m2 $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] $y_top
+    island::pin $name metal2 $x [expr {$y_top - 0.5}] [expr {$x + $spine_w}] $y_top
+}
+
+island::rail $width $y_bottom $y_rail
+
+# ---------------------------------------------------------------------------
+# Ports and output
+# ---------------------------------------------------------------------------
+island::pin in  metal4 0 [expr {-$line_w / 2.0}] 0.5 [expr {$line_w / 2.0}]
+island::pin out metal4 [expr {$width - 0.5}] [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+
+puts [format "RWB W=%.2f L=%.2f" $rwb_w $rwb_length]
+puts [format "RWS W=%.2f L=%.2f" $rws_w $rws_length]
+island::finish $cell
+quit -noprompt

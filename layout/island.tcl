@@ -1,0 +1,454 @@
+# ---------------------------------------------------------------------------
+# island.tcl
+# Switch island shared by the attenuator cells
+# ---------------------------------------------------------------------------
+# island::size FINGERW FINGERS ROWS ?OPTION VALUE ...?
+#     returns {width height} of the island outline in um
+# island::draw CELL N FINGERW FINGERS ROWS X Y ?OPTION VALUE ...?
+#     draws switch N with its lower-left outline corner at (X, Y) in um,
+#     labels pwN and dnwN as ports on metal 1, prints the island line, and
+#     returns a dict of boxes {x1 y1 x2 y2} in um:
+#       outline   n-well outer edge of the island
+#       pwell     p-well inside the ring
+#       drain     metal-3 collector on the left edge
+#       source    metal-3 collector on the right edge
+#       gate      metal-1 bar, leaving through the top or bottom edge
+#       tap       metal-1 p-well tap, leaving through the right edge
+#       ring      metal-1 n-well tap along the bottom or top edge
+#     and pw2dn_area pw2dn_perim ps2dn_area ps2dn_perim (um2, um).
+#     Options: gate top|bottom (default top), taps bottom|top (default
+#     bottom) for the side of the n-well tap and of the p-well tap that
+#     leaves the island. The outline does not depend on them.
+#     Outlines of two islands must stay 5.5 um apart (dnwell.3).
+# The wiring helpers below it (rect, stack, place, xhigh, generic, mim,
+# pad_to, pad_up, head, mirror, tap_down, strap, pin, net, rail, finish)
+# work in um, and those that place a kit device return its box
+# {x1 y1 x2 y2}.
+
+namespace eval island {
+
+    # Generator geometry of an nfet_01v8 finger at L = 0.15 um
+    variable pitch      0.48
+    variable finger     0.77
+    variable strip      0.145
+    variable gate_pad   2.66
+    variable gate_top   2.89
+    variable poly_end   2.94
+
+    # Floor plan in the p-well
+    variable row_first  3.85
+    variable row_pitch  6.15
+    variable top_margin 3.85
+    variable diff_left  0.85
+    variable diff_right 0.50
+
+    # Ring: deep n-well 1.1 um inside, n-well 0.4 um outside it
+    variable ring       1.50
+    variable dnw_inset  0.40
+}
+
+proc island::fmt {value} {
+    return [format %.3f $value]
+}
+
+proc island::round {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {double([fmt $value])}]
+    }
+    return $result
+}
+
+proc island::rect {layer x1 y1 x2 y2} {
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+# Metal FROM to metal TO over one box, with the cuts between. Via4 needs
+# a box of 1.6 um and keeps 0.15 um inside it for the metal-5 overlap.
+proc island::stack {x1 y1 x2 y2 from to} {
+    set cuts {via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+        if {$level < $to} {
+            set inset [expr {$level == 4 ? 0.15 : 0.10}]
+            rect [lindex $cuts [expr {$level - 1}]] \
+                [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        }
+    }
+}
+
+proc island::place {name generator parameters x y} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    magic::gencell sky130::$generator $name {*}$parameters
+    select cell $name
+    set saved [units]
+    units microns
+    set bounds [box values]
+    units {*}$saved
+    select clear
+    return [round $bounds]
+}
+
+proc island::row_counts {fingers rows} {
+    set base  [expr {$fingers / $rows}]
+    set extra [expr {$fingers % $rows}]
+    set counts {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend counts [expr {$base + ($row < $extra ? 1 : 0)}]
+    }
+    return $counts
+}
+
+proc island::row_length {fingers} {
+    variable pitch
+    variable finger
+    return [expr {($fingers - 1) * $pitch + $finger}]
+}
+
+# P-well width and height
+proc island::well {fingerw fingers rows} {
+    variable diff_left
+    variable diff_right
+    variable row_first
+    variable row_pitch
+    variable top_margin
+    set longest [lindex [row_counts $fingers $rows] 0]
+    set width  [expr {$diff_left + [row_length $longest] + $diff_right}]
+    set center [expr {$row_first + $fingerw / 2.0 - 2.5}]
+    set height [expr {$center + ($rows - 1) * ($row_pitch + $fingerw - 5.0) \
+                      + $fingerw / 2.0 + $top_margin - 2.5}]
+    return [list $width $height]
+}
+
+proc island::size {fingerw fingers rows args} {
+    variable ring
+    lassign [well $fingerw $fingers $rows] width height
+    return [list [expr {$width + 2 * $ring}] [expr {$height + 2 * $ring}]]
+}
+
+proc island::options {values} {
+    set options [dict create gate top taps bottom]
+    foreach {key value} $values {
+        if {![dict exists $options $key]} {
+            error "island: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options gate] ni {top bottom} || [dict get $options taps] ni {top bottom}} {
+        error "island: gate and taps take top or bottom"
+    }
+    return $options
+}
+
+proc island::draw {cell index fingerw fingers rows x y args} {
+    variable pitch
+    variable strip
+    variable gate_pad
+    variable gate_top
+    variable poly_end
+    variable row_first
+    variable row_pitch
+    variable diff_left
+    variable ring
+    variable dnw_inset
+
+    set options [options $args]
+    set gate_side [dict get $options gate]
+    set tap_side  [dict get $options taps]
+
+    lassign [well $fingerw $fingers $rows] width height
+    set x0 [expr {$x + $ring}]
+    set y0 [expr {$y + $ring}]
+    set x1 [expr {$x0 + $width}]
+    set y1 [expr {$y0 + $height}]
+    set half [expr {$fingerw / 2.0}]
+    set extra [expr {$fingerw - 5.0}]
+
+    # Deep n-well and n-well ring
+    set dnw [expr {$ring - $dnw_inset}]
+    rect dnwell [expr {$x0 - $dnw}] [expr {$y0 - $dnw}] [expr {$x1 + $dnw}] [expr {$y1 + $dnw}]
+    rect nwell $x [expr {$y}] [expr {$x1 + $ring}] [expr {$y1 + $ring}]
+    box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
+    erase nwell
+
+    # N-well tap along one side of the ring. Where the gate bar leaves on
+    # the same side, the tap keeps its diffusion and li but its metal
+    # starts right of the bar.
+    if {$tap_side eq "bottom"} {
+        set ty1 [expr {$y0 - 1.00}]
+        set ty2 [expr {$y0 - 0.50}]
+    } else {
+        set ty1 [expr {$y1 + 0.50}]
+        set ty2 [expr {$y1 + 1.00}]
+    }
+    set mx1 [expr {$gate_side eq $tap_side ? $x0 + 0.85 : $x0 - 0.56}]
+    rect nsd  [expr {$x0 - 0.60}] $ty1 [expr {$x1 + 0.60}] $ty2
+    rect nsc  [expr {$x0 - 0.48}] [expr {$ty1 + 0.165}] [expr {$x1 + 0.48}] [expr {$ty2 - 0.165}]
+    rect li   [expr {$x0 - 0.56}] [expr {$ty1 + 0.08}] [expr {$x1 + 0.56}] [expr {$ty2 - 0.08}]
+    rect mcon [expr {$mx1 + 0.08}] [expr {$ty1 + 0.165}] [expr {$x1 + 0.48}] [expr {$ty2 - 0.165}]
+    set ringbox [list $mx1 [expr {$ty1 + 0.06}] [expr {$x1 + 0.56}] [expr {$ty2 - 0.06}]]
+    rect m1 {*}$ringbox
+
+    # P-well taps along the bottom and top of the p-well
+    set dx [expr {$x0 + $diff_left}]
+    foreach py [list [expr {$y0 + 0.25}] [expr {$y1 - 0.75}]] {
+        set py2 [expr {$py + 0.50}]
+        rect psd  $dx $py [expr {$x1 - 0.30}] $py2
+        rect psc  [expr {$dx + 0.12}] [expr {$py + 0.165}] [expr {$x1 - 0.42}] [expr {$py2 - 0.165}]
+        rect li   [expr {$dx + 0.04}] [expr {$py + 0.08}] [expr {$x1 - 0.34}] [expr {$py2 - 0.08}]
+        rect mcon [expr {$dx + 0.12}] [expr {$py + 0.165}] [expr {$x1 - 0.42}] [expr {$py2 - 0.165}]
+        rect m1   $dx [expr {$py + 0.10}] [expr {$x1 - 0.30}] [expr {$py2 - 0.10}]
+    }
+    if {$tap_side eq "bottom"} {
+        set tapbox [list $dx [expr {$y0 + 0.35}] [expr {$x1 + $ring}] [expr {$y0 + 0.65}]]
+    } else {
+        set tapbox [list $dx [expr {$y1 - 0.65}] [expr {$x1 + $ring}] [expr {$y1 - 0.35}]]
+    }
+    rect m1 {*}$tapbox
+
+    # Finger rows, each a generator instance
+    set counts [row_counts $fingers $rows]
+    set centers {}
+    set row 0
+    foreach count $counts {
+        set yc [expr {$y0 + $row_first + $extra / 2.0 + $row * ($row_pitch + $extra)}]
+        lappend centers $yc
+        box [fmt $dx]um [fmt [expr {$yc - $half - ($poly_end - 2.5)}]]um \
+            [fmt $dx]um [fmt [expr {$yc - $half - ($poly_end - 2.5)}]]um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 M${index}_row$row \
+            w $fingerw l 0.15 nf $count guard 0
+        set length [row_length $count]
+
+        # Gate straps over the alternating poly contacts
+        foreach side {1 -1} {
+            set ya [expr {$yc + $side * ($half + $gate_pad - 2.5)}]
+            set yb [expr {$yc + $side * ($half + $gate_top - 2.5)}]
+            rect m1 [expr {$x0 + 0.25}] [expr {min($ya, $yb)}] [expr {$dx + $length - 0.10}] [expr {max($ya, $yb)}]
+        }
+
+        # Drain bus on the upper half, source bus on the lower half
+        set dlo [expr {$yc + 0.20}]
+        set dhi [expr {$yc + $half - 0.10}]
+        set slo [expr {$yc - $half + 0.10}]
+        set shi [expr {$yc - 0.20}]
+        for {set k 0} {$k <= $count} {incr k} {
+            set xc [expr {$dx + $strip + $k * $pitch}]
+            if {$k % 2 == 0} {
+                set va $dlo
+                set vb $dhi
+            } else {
+                set va $slo
+                set vb $shi
+            }
+            rect m1   [expr {$xc - 0.13}] [expr {$va + 0.04}] [expr {$xc + 0.13}] [expr {$vb - 0.04}]
+            rect via1 [expr {$xc - 0.13}] [expr {$va + 0.10}] [expr {$xc + 0.13}] [expr {$vb - 0.10}]
+        }
+        # Metal 3 doubles each bus along its length, because a bus of
+        # metal 2 alone adds about 0.2 ohm to a 420 um switch.
+        set last  [expr {$dx + $strip + $count * $pitch}]
+        set first [expr {$dx + $strip + $pitch}]
+        foreach {xa xb ya yb} [list [expr {$x0 - 1.45}] [expr {$last + 0.13}] $dlo $dhi \
+                                    [expr {$first - 0.13}] [expr {$x1 + 1.45}] $slo $shi] {
+            rect m2 $xa $ya $xb $yb
+            rect m3 $xa $ya $xb $yb
+            rect via2 [expr {$xa + 0.10}] [expr {$ya + 0.10}] [expr {$xb - 0.10}] [expr {$yb - 0.10}]
+        }
+        incr row
+    }
+    set bottom [expr {[lindex $centers 0] - $half}]
+    set top    [expr {[lindex $centers end] + $half}]
+
+    # Right bar joining the two p-well taps
+    set bar [expr {$dx + $strip + [lindex $counts 0] * $pitch + 0.28}]
+    rect m1 $bar [expr {$y0 + 0.35}] [expr {$bar + 0.30}] [expr {$y1 - 0.35}]
+
+    # Metal-3 collectors
+    set drainbox  [list [expr {$x0 - 1.45}] [expr {$bottom + 0.10}] [expr {$x0 - 0.05}] [expr {$top - 0.10}]]
+    set sourcebox [list [expr {$x1 + 0.05}] [expr {$bottom + 0.10}] [expr {$x1 + 1.45}] [expr {$top - 0.10}]]
+    rect m3 {*}$drainbox
+    rect m3 {*}$sourcebox
+
+    # Gate bar, out through the top or the bottom of the ring
+    if {$gate_side eq "top"} {
+        set gy1 [expr {[lindex $centers 0] - $half - ($gate_top - 2.5)}]
+        set gatebox [list [expr {$x0 + 0.25}] $gy1 [expr {$x0 + 0.65}] [expr {$y1 + $ring}]]
+    } else {
+        set gy2 [expr {[lindex $centers end] + $half + ($gate_top - 2.5)}]
+        set gatebox [list [expr {$x0 + 0.25}] $y [expr {$x0 + 0.65}] $gy2]
+    }
+    rect m1 {*}$gatebox
+
+    # Labels at the taps
+    box [fmt [expr {$x1 - 1.0}]]um [fmt [lindex $tapbox 1]]um [fmt [expr {$x1 - 1.0}]]um [fmt [lindex $tapbox 3]]um
+    label pw$index FreeSans 0.3 0 0 0 c metal1
+    port make
+    box [fmt [expr {$x0 + 1.0}]]um [fmt [lindex $ringbox 1]]um [fmt [expr {$x0 + 1.0}]]um [fmt [lindex $ringbox 3]]um
+    label dnw$index FreeSans 0.3 0 0 0 c metal1
+    port make
+
+    # Junction figures
+    set outer_w [expr {$width + 2 * $ring}]
+    set outer_h [expr {$height + 2 * $ring}]
+    set figures [dict create \
+        pw2dn_area  [format %.2f [expr {$width * $height}]] \
+        pw2dn_perim [format %.2f [expr {2 * ($width + $height)}]] \
+        ps2dn_area  [format %.2f [expr {$outer_w * $outer_h}]] \
+        ps2dn_perim [format %.2f [expr {2 * ($outer_w + $outer_h)}]]]
+    puts [format "island %s pw%d pw2dn_area=%s pw2dn_perim=%s ps2dn_area=%s ps2dn_perim=%s" \
+        $cell $index {*}[dict values $figures]]
+
+    return [dict merge [dict create \
+        outline [round [list $x $y [expr {$x1 + $ring}] [expr {$y1 + $ring}]]] \
+        pwell   [round [list $x0 $y0 $x1 $y1]] \
+        drain   [round $drainbox] \
+        source  [round $sourcebox] \
+        gate    [round $gatebox] \
+        tap     [round $tapbox] \
+        ring    [round $ringbox]] $figures]
+}
+
+# ---------------------------------------------------------------------------
+# Wiring helpers
+# ---------------------------------------------------------------------------
+# Each kit generator is placed by its lower-left corner, so heights are
+# worked out first: an xhigh resistor is l - 0.16 + 4.32 um tall, a
+# generic_po resistor l + 4.3 um.
+proc island::xhigh {name length x top} {
+    set height [expr {$length - 0.16 + 4.32}]
+    return [place $name sky130_fd_pr__res_xhigh_po_0p35 \
+        [list l $length guard 0] [expr {$x - 0.175}] [expr {$top - $height}]]
+}
+
+proc island::generic {name width length x top} {
+    set height [expr {$length + 4.3}]
+    return [place $name sky130_fd_pr__res_generic_po \
+        [list w $width l $length guard 0] [expr {$x - $width / 2.0}] [expr {$top - $height}]]
+}
+
+proc island::mim {name side x y} {
+    return [place $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] $x $y]
+}
+
+# Pad of an xhigh resistor run in metal 1 to level Y, with a via to metal 2
+proc island::pad_to {bounds end y {via 1}} {
+    lassign $bounds x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    if {$end eq "top"} {
+        set from [expr {$y2 - 1.0}]
+    } else {
+        set from [expr {$y1 + 1.0}]
+    }
+    rect m1 [expr {$xc - 0.2}] [expr {min($from, $y - 0.3)}] \
+        [expr {$xc + 0.2}] [expr {max($from, $y + 0.3)}]
+    if {$via} {
+        stack [expr {$xc - 0.25}] [expr {$y - 0.3}] [expr {$xc + 0.25}] [expr {$y + 0.3}] 1 2
+    }
+}
+
+# Pad of a generic_po resistor stacked up to metal LEVEL, returning its box
+proc island::pad_up {bounds end level} {
+    lassign $bounds x1 y1 x2 y2
+    if {$end eq "top"} {
+        set box [list [expr {$x1 + 0.1}] [expr {$y2 - 2.0}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
+    } else {
+        set box [list [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 2.0}]]
+    }
+    stack {*}$box 1 $level
+    return $box
+}
+
+# Small stack on the outer end of a generic_po head, from its metal 1 up
+# to metal LEVEL, returning its box. It stays much smaller than the head,
+# because every square micron of it on an RF node adds to the load.
+proc island::head {bounds end level {width 1.6} {height 1.0}} {
+    lassign $bounds x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    if {$end eq "top"} {
+        set box [list [expr {$xc - $width / 2.0}] [expr {$y2 - 0.1 - $height}] \
+                      [expr {$xc + $width / 2.0}] [expr {$y2 - 0.1}]]
+    } else {
+        set box [list [expr {$xc - $width / 2.0}] [expr {$y1 + 0.1}] \
+                      [expr {$xc + $width / 2.0}] [expr {$y1 + 0.1 + $height}]]
+    }
+    if {$level > 1} {
+        stack {*}$box 1 $level
+    }
+    return [round $box]
+}
+
+# Mirror a placed cell left to right in place, returning its box
+proc island::mirror {name} {
+    select cell $name
+    sideways
+    set saved [units]
+    units microns
+    set bounds [box values]
+    units {*}$saved
+    select clear
+    return [round $bounds]
+}
+
+# Metal-3 node (a MIM bottom plate or a bridge) down to an xhigh resistor
+proc island::tap_down {name bounds length top} {
+    lassign $bounds x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0 + 1.5}]
+    rect m3 [expr {$xc - 0.5}] [expr {$y1 - 2.0}] [expr {$xc + 0.5}] [expr {$y1 + 0.2}]
+    stack [expr {$xc - 0.5}] [expr {$y1 - 2.0}] [expr {$xc + 0.5}] [expr {$y1 - 1.0}] 1 3
+    set r [xhigh $name $length $xc $top]
+    rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] [expr {$y1 - 1.0}]
+    return $r
+}
+
+# Metal 4 over a collector, with via3 along its length
+proc island::strap {bounds} {
+    lassign $bounds x1 y1 x2 y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
+}
+
+proc island::pin {name layer x1 y1 x2 y2} {
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    label $name c $layer
+    port make
+}
+
+proc island::net {name layer x y} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $name c $layer
+}
+
+# Ground rail of metal 1 and 2 over a substrate tap, labelled vss
+proc island::rail {width bottom top} {
+    rect psd  0.3 [expr {$bottom + 0.6}] [expr {$width - 0.3}] [expr {$top - 0.6}]
+    rect psc  0.5 [expr {$bottom + 0.8}] [expr {$width - 0.5}] [expr {$top - 0.8}]
+    rect li   0.4 [expr {$bottom + 0.7}] [expr {$width - 0.4}] [expr {$top - 0.7}]
+    rect mcon 0.5 [expr {$bottom + 0.8}] [expr {$width - 0.5}] [expr {$top - 0.8}]
+    stack 0 $bottom $width $top 1 2
+    pin vss metal2 0 $bottom $width [expr {$bottom + 0.5}]
+}
+
+# Size line, then the .mag files and the GDS in build/layout
+proc island::finish {cell} {
+    select top cell
+    set saved [units]
+    units microns
+    lassign [box values] x1 y1 x2 y2
+    units {*}$saved
+    puts [format "%s size %.2f x %.2f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+
+    file mkdir build/layout
+    set cells {}
+    foreach name [cellname list allcells] {
+        if {$name ne "(UNNAMED)"} {
+            cellname filepath $name build/layout
+            lappend cells $name
+        }
+    }
+    writeall force {*}$cells
+    gds write build/layout/$cell.gds
+    for {set entry 1} {$entry <= [feedback count]} {incr entry} {
+        feedback find $entry
+        puts "feedback: [feedback why]"
+    }
+}
