@@ -52,7 +52,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/island.tcl layout/switched_t.tcl
 	    || { tail -20 $(@D)/$*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-$(BUILD)/layout/rf_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
+$(BUILD)/layout/rf_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds) spice/rf_core.spice
 
 # Extracted cells with the fingers of each switch merged, which signoff
 # simulates in place of Magic's one device a finger
@@ -88,14 +88,14 @@ stress: netlists
 	    cat build/signoff/crustep.sim.stress/spec/stress/$$corner/post.log; \
 	done
 
-# Shortest bench of each block at the crossing corners, outside CI
-CROSSINGS := ff_hot_1v62 ff_cold_1v98 ss_hot_rclow ff_cold_rchigh
-
+# Shortest bench of each block at the crossing corners, outside CI. Each
+# run takes every corner of benches/crossings.toml, the locked ones too, and
+# its figures are kept in build/crossings.
 crossings: netlists cosim merged
-	@for corner in $(CROSSINGS); do \
-	    for bench in sparam idle settling; do \
-	        signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-	    done; \
+	@mkdir -p $(BUILD)/crossings
+	@set -o pipefail; for bench in sparam idle settling; do \
+	    signoff sim benches/crossings.toml $$bench --samples 0 \
+	        | tee $(BUILD)/crossings/$$bench.txt || exit 1; \
 	done
 
 test: tcltest signoff

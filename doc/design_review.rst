@@ -92,3 +92,68 @@ A second reading of the architecture and the specification raised the cases belo
      - Medium
      - The cascade was centred between the corners, so 1111 now runs from +0.164 to -0.143 dB. Series loss stays near 0.25 dB a cell, because wider switches broke S11 at 3.5 GHz.
      - Row function at every corner, and its codes 1000 and 1111.
+
+3. Third review
+===============
+
+The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R7 are its findings. R9 to R11 were found while the core was drawn and extracted. Each row names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference-state match had no room for layout: -10.9 dB at ss_cold on the schematic, and -7.97 dB once three cells were drawn and extracted, because the cells' capacitive reflections add almost in phase and drawing added RF-node metal, strap metal and well capacitance.
+     - High
+     - Every switch at 0.6 times its width with the MIMs following, cells redrawn for low RF-node capacitance, bottom plates on the inner nodes, and the steps centred again on the extracted cascade. The extracted worst is -10.76 dB (S22, ss_hot). The schematic aim of -13 dB is reached only without wire loads (-14.7 dB), so the extracted figure is the one that gates.
+     - Rows s11 and s22 on the extracted cells at every corner. doc/notes/match.md.
+   * - R2
+     - Ideal wire capacitors fail LVS, and the capacitance-only extraction dropped the branch metal that moved code 1111 by 0.29 dB.
+     - Medium
+     - The wire capacitors left the cells and rf_core. RWB and RWS are the drawn metal-4 straps with the rm4 marker, kept by LVS and the extraction. The line loads of rf_core come from its extraction and sit in crustep_rf (1.2 and 1.1 fF at the ports). The unextracted branch metal is estimated and listed (branch_metal in signoff/pending).
+     - LVS of every cell and of rf_core, and every row on the extracted cells.
+   * - R3
+     - The island diode areas in crustep_rf were planning estimates.
+     - Medium
+     - Each layout script prints its islands, and crustep_rf carries the printed figures.
+     - tests/islands.test, which fails when they differ or a layout log is missing.
+   * - R4
+     - With the cells drawn and listed, a patch of rf_core.spice or of a cell's schematic is not what signoff simulates, so the shunt-line swap would not be caught.
+     - High
+     - The swap moved to spice/crustep.spice, between the driver and crustep_rf.
+     - [[fault]] swapped_shunt_lines in signoff/crustep.toml, which must fail spec:rms_atten_error.
+   * - R5
+     - Magic extracts one device a finger. The settling bench at tt took 1018 s with three cells drawn, against 91 s on the schematic.
+     - High
+     - signoff simulates the project's own extraction of each cell with the fingers of every switch merged (make merged, scripts/merge_fingers.tcl), which keeps every capacitor of Magic's netlist.
+     - The bench times on the extracted cells and the whole run's time in the README. tests/fingers.test.
+   * - R6
+     - A model fitted to the flat core would only check its own fit.
+     - High
+     - signoff/crustep.toml lists the four drawn cells and keeps rf_core as SPICE above them. signoff/rf_core.toml lists rf_core alone for DRC, LVS and its own row.
+     - signoff/rf_core.toml (row core_rms_atten_error and the fault missing_dnw). The model rows stay pending until the model is built.
+   * - R7
+     - Probes of inner nets of a drawn cell change name after extraction.
+     - Medium
+     - make stress runs on the schematic. n1 to n3 are ports of rf_core, labelled in its layout. The nodes that the benches nodeset inside the cells keep their schematic names in the extraction.
+     - make stress, and every bench on the extracted cells.
+   * - R9
+     - Magic extracts both island junctions as linear capacitance, which the plan said it did not, so the extracted cells count them twice beside the diodes of crustep_rf.
+     - Medium
+     - Kept, because the figures can only be pessimistic. Removing the duplicate moved the first cascade's S11 by 0.6 dB.
+     - doc/notes/island_capacitance.md.
+   * - R10
+     - With the drawn cells, the 6 dB shunt state settled on a false operating point at ff_hot (line at -0.65 V) when the states ran in a different order.
+     - Medium
+     - The T, shunt-arm and stack-middle nodes of every cell are started at 0 V as well.
+     - The operating-point check of every bench. doc/notes/operating_point.md.
+   * - R11
+     - The step resistors are res_generic_po, whose model and extraction carry no head resistance. With heads of the size that Magic's resistance extraction gives, code 1111 read 15.17 dB at tt.
+     - High
+     - None yet. The step resistors must be redesigned with their heads counted and checked with a resistance extraction.
+     - Pending as poly_heads. doc/notes/poly_heads.md.

@@ -64,9 +64,9 @@ C {lab_pin.sym} 180 -440 0 0 {name=l6 sig_type=std_logic lab=g1}
 N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
-T {M1: 70 x 5 um. Ron of 2.2 ohm across
-10 ohm of arms keeps the reference
-loss from Ron near 0.15 dB.} 180 -365 0 0 0.2 0.2 {}
+T {M1: 42 x 5 um. Ron of 3.7 ohm across
+10 ohm of arms, about 0.23 dB of
+reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
 W=2
@@ -78,15 +78,15 @@ N -300 -190 -300 -210 {lab=tee}
 C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
-T {R2: 222 ohm. With 12 ohm of stack Ron
-it sets the step, centred so that code
-1111 sits midway over the corners.} -320 -85 0 0 0.2 0.2 {}
+T {R2: 198 ohm. With about 20 ohm of stack
+Ron it sets the step, centred on the
+extracted cascade between the corners.} -320 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=4.01 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}
 N -60 -130 -60 -110 {lab=arm}
 C {lab_pin.sym} -60 -110 0 1 {name=l14 sig_type=std_logic lab=arm}
-T {Cph: 57 fF. Gives the attenuation
+T {Cph: 34 fF. Gives the attenuation
 state the lag that the off stack
 gives the reference state.} -80 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=M2
@@ -108,16 +108,16 @@ C {lab_pin.sym} 180 -160 0 0 {name=l16 sig_type=std_logic lab=g2}
 N 220 -130 220 -110 {lab=stack}
 C {lab_pin.sym} 220 -110 0 1 {name=l17 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 220 -160 0 1 {name=l18 sig_type=std_logic lab=pw2}
-T {M2: 28 x 5 um. Stack Ron 12 ohm,
-5% of R2. Wider than M3 to help
+T {M2: 17 x 5 um. Stack Ron about 20 ohm,
+10% of R2. Wider than M3 to help
 the off-state split.} 180 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -160 0 0 {name=Ctop model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 N 480 -190 480 -210 {lab=arm}
 C {lab_pin.sym} 480 -210 0 1 {name=l19 sig_type=std_logic lab=arm}
 N 480 -130 480 -110 {lab=stack}
 C {lab_pin.sym} 480 -110 0 1 {name=l20 sig_type=std_logic lab=stack}
-T {Ctop: 21 fF. Trims the off-stack
-split to 50/50 at +10 dBm.} 460 -85 0 0 0.2 0.2 {}
+T {Ctop: 13 fF. Trims the off-stack
+split at +10 dBm.} 460 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=M3
 L=0.15
 W=75
@@ -137,7 +137,7 @@ C {lab_pin.sym} 180 40 0 0 {name=l22 sig_type=std_logic lab=g3}
 N 220 70 220 90 {lab=vss_strap}
 C {lab_pin.sym} 220 90 0 1 {name=l23 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 220 40 0 1 {name=l24 sig_type=std_logic lab=pw3}
-T {M3: 24 x 5 um, stack bottom.} 180 115 0 0 0.2 0.2 {}
+T {M3: 15 x 5 um, stack bottom.} 180 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 40 0 0 {name=Rmid
 L=5
 model=res_xhigh_po_0p35
@@ -149,7 +149,7 @@ N 480 70 480 90 {lab=stack}
 C {lab_pin.sym} 480 90 0 0 {name=l26 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 460 40 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {Rmid: 37 k holds the stack
-node at 0 V (0.21 pF, 7.3 ns).} 460 115 0 0 0.2 0.2 {}
+node at 0 V.} 460 115 0 0 0.2 0.2 {}
 T {gate, body and island bias} -320 200 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -300 320 0 0 {name=Rg1
 L=1.8
@@ -241,21 +241,17 @@ C {lab_pin.sym} 1060 270 0 0 {name=l56 sig_type=std_logic lab=vdd}
 N 1060 350 1060 370 {lab=dnw3}
 C {lab_pin.sym} 1060 370 0 0 {name=l57 sig_type=std_logic lab=dnw3}
 C {lab_pin.sym} 1040 320 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {Rg1 13 k: the on gate of M1 is 0.53 pF (6.9 ns), and 13 k is over 100 times its reactance at 2.7 GHz.
-Rg2, Rg3 26 k: on gates of 0.21 and 0.18 pF (5.4 ns).
-Rb1 14 k: body of M1 0.56 pF (7.5 ns). Rb2, Rb3 26 k: bodies of 0.23 and 0.20 pF (5.8 ns).
-Rdnw1 29 k is lower than the other island resistors because the island of M1 is 0.24 pF (7.0 ns).
-Rdnw2, Rdnw3 37 k: islands of 0.11 pF (4.0 ns).
+T {Rg1 13 k is over 100 times the reactance of the on gate of M1 at 2.7 GHz.
+The gate, body and island resistors were set for time constants under 7.5 ns at the first, larger switches, and the time constants shrank with them.
 The pw2dn and ps2dn diodes of each island are placed one level up, in crustep_rf.} -320 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m4.sym} 1460 -350 0 0 {name=RWB W=4 L=4 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1460 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
-T {Wiring estimate of the bypass branch:
-line taps, drain and source buses and via
-stacks of the series switch, 0.4 ohm.} 1500 -380 0 0 0.20 0.20 {}
+T {RWB: drawn metal-4 strap from the line
+to M1, 4 by 4 um (0.05 ohm). The other
+branch metal is not in the netlist.} 1500 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 1460 50 0 0 {name=RWS W=4 L=17 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1460 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1460 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
-T {Wiring estimate of the shunt branch to
-ground, 0.3 ohm. Both are metal 4 so that
-they track the drawn metal over temperature.} 1500 20 0 0 0.20 0.20 {}
+T {RWS: drawn metal-4 strap from M3 to the
+vss rail, 4 by 17 um (0.2 ohm).} 1500 20 0 0 0.20 0.20 {}

@@ -36,18 +36,18 @@ T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=4.19 model=res_generic_po spiceprefix=X mult=2}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
-T {23.9 ohm bridge, two segments in parallel.
+T {25.7 ohm bridge, two segments in parallel.
 Above the ideal 20.6 ohm to cover the
-reference-state loss and centre code 1111.} -60 -980 0 0 0.20 0.20 {}
+reference-state loss, centred on the extracted cascade.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=8.34 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
-T {109.5 ohm, matched to the bridge, less the
-4.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
+T {101.9 ohm, matched to the bridge, less the
+7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=6.59 L=6.59 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
-T {150 fF. Gives the attenuation state the lag
+T {90 fF. Gives the attenuation state the lag
 that the off stack gives the reference state.} 740 -980 0 0 0.20 0.20 {}
 T {Switches} -950 -480 0 0 0.40 0.40 {}
 L 4 -950 -455 650 -455 {}
@@ -56,28 +56,28 @@ C {lab_pin.sym} -880 -380 0 1 {name=l17 sig_type=std_logic lab=in_strap}
 C {lab_pin.sym} -920 -350 0 0 {name=l18 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -880 -320 0 1 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} -880 -350 0 1 {name=l20 sig_type=std_logic lab=pw1}
-T {400 um (80 x 5 um), 1.6 ohm on.
+T {240 um (48 x 5 um), 2.7 ohm on.
 Sets the reference-state loss.} -760 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=210 nf=42 mult=1 ad=30.45 as=31.9 pd=222.2 ps=232.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -380 0 1 {name=l21 sig_type=std_logic lab=a}
 C {lab_pin.sym} -520 -350 0 0 {name=l22 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -480 -320 0 1 {name=l23 sig_type=std_logic lab=m}
 C {lab_pin.sym} -480 -350 0 1 {name=l24 sig_type=std_logic lab=pw2}
-T {350 um (70 x 5 um), top of the shunt
+T {210 um (42 x 5 um), top of the shunt
 stack. 1.6 times M3 so that the off
-stack splits 50/50.} -360 -380 0 0 0.20 0.20 {}
+stack splits evenly.} -360 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -350 0 0 {name=M3 L=0.15 W=135 nf=27 mult=1 ad=20.3 as=20.3 pd=148.1 ps=148.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -380 0 1 {name=l25 sig_type=std_logic lab=m}
 C {lab_pin.sym} -120 -350 0 0 {name=l26 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -80 -320 0 1 {name=l27 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} -80 -350 0 1 {name=l28 sig_type=std_logic lab=pw3}
-T {220 um (44 x 5 um). The stack is
-4.7 ohm on, 4% of RS.} 40 -380 0 0 0.20 0.20 {}
+T {135 um (27 x 5 um). The stack is
+7.7 ohm on, 8% of RS.} 40 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -350 0 0 {name=RMID L=2.39 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -380 3 0 {name=l29 sig_type=std_logic lab=m}
 C {lab_pin.sym} 300 -320 1 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -350 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {17.4 k, 7 ns on the
+T {17.4 k on the
 stack middle} 340 -380 0 0 0.20 0.20 {}
 T {Gate resistors} -950 -180 0 0 0.40 0.40 {}
 L 4 -950 -155 250 -155 {}
@@ -85,20 +85,20 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 -50 0 0 {name=RG1 L=1.6 model=res_xh
 C {lab_pin.sym} -900 -80 3 0 {name=l32 sig_type=std_logic lab=se}
 C {lab_pin.sym} -900 -20 1 0 {name=l33 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -920 -50 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {11.6 k. 7 ns with the 0.61 pF
-on gate, 120 times its reactance
+T {11.6 k. About 4 ns with the 0.37 pF
+on gate, 70 times its reactance
 at 2.7 GHz.} -860 -80 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -50 0 0 {name=RG2 L=1.82 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -80 3 0 {name=l35 sig_type=std_logic lab=sh}
 C {lab_pin.sym} -500 -20 1 0 {name=l36 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -520 -50 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {13.2 k. 7 ns with the 0.53 pF
+T {13.2 k. About 4 ns with the 0.32 pF
 on gate.} -460 -80 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 -50 0 0 {name=RG3 L=2.88 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -80 3 0 {name=l38 sig_type=std_logic lab=sh}
 C {lab_pin.sym} -100 -20 1 0 {name=l39 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -120 -50 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {21.0 k. 7 ns with the 0.33 pF
+T {21.0 k. About 4 ns with the 0.20 pF
 on gate.} -60 -80 0 0 0.20 0.20 {}
 T {Body resistors} -950 120 0 0 0.40 0.40 {}
 L 4 -950 145 250 145 {}
@@ -106,19 +106,19 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 250 0 0 {name=RPW1 L=1.49 model=res_
 C {lab_pin.sym} -900 220 3 0 {name=l41 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} -900 280 1 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 250 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {10.8 k, 6.8 ns with the
+T {10.8 k, under 7 ns with the
 p-well} -860 220 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 250 0 0 {name=RPW2 L=1.68 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 220 3 0 {name=l44 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} -500 280 1 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -520 250 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {12.2 k, 6.8 ns with the
+T {12.2 k, under 7 ns with the
 p-well} -460 220 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 250 0 0 {name=RPW3 L=2.63 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 220 3 0 {name=l47 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} -100 280 1 0 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 250 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {19.2 k, 6.8 ns with the
+T {19.2 k, under 7 ns with the
 p-well} -60 220 0 0 0.20 0.20 {}
 T {Island resistors} -950 420 0 0 0.40 0.40 {}
 L 4 -950 445 250 445 {}
@@ -126,30 +126,29 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 550 0 0 {name=RDNW1 L=4.05 model=res
 C {lab_pin.sym} -900 520 3 0 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -900 580 1 0 {name=l51 sig_type=std_logic lab=dnw1}
 C {lab_pin.sym} -920 550 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {29.7 k, 6.5 ns with the island.
+T {29.7 k, under 6.5 ns with the island.
 Below 50 k so that it settles in
 10 ns at ss.} -860 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 550 0 0 {name=RDNW2 L=4.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 520 3 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 580 1 0 {name=l54 sig_type=std_logic lab=dnw2}
 C {lab_pin.sym} -520 550 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {32.5 k, 6.5 ns with the
+T {32.5 k, under 6.5 ns with the
 island} -460 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 550 0 0 {name=RDNW3 L=6.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 520 3 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 580 1 0 {name=l57 sig_type=std_logic lab=dnw3}
 C {lab_pin.sym} -120 550 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {46.6 k, 6.5 ns with the
+T {46.6 k, under 6.5 ns with the
 island} -60 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 1100 -350 0 0 {name=RWB W=10 L=6.05 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
-T {Wiring estimate of the bypass branch:
-line taps, drain and source buses and via
-stacks of the series switch, 0.4 ohm.} 1140 -380 0 0 0.20 0.20 {}
+T {Drawn metal-4 strap from the line to M1,
+10 by 6.05 um (0.03 ohm). The other branch
+metal is not in the netlist.} 1140 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 1100 50 0 0 {name=RWS W=10 L=13.41 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1100 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
-T {Wiring estimate of the shunt branch to
-ground, 0.3 ohm. Both are metal 4 so that
-they track the drawn metal over temperature.} 1140 20 0 0 0.20 0.20 {}
+T {Drawn metal-4 strap from M3 to the vss
+rail, 10 by 13.41 um (0.06 ohm).} 1140 20 0 0 0.20 0.20 {}

@@ -38,18 +38,18 @@ T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=5.20 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
-T {58.0 ohm bridge, above the ideal 49.8 ohm to
-cover the reference-state loss. Centred so that
-code 1111 sits midway between ss_cold and ff_hot.} -60 -980 0 0 0.20 0.20 {}
+T {63.6 ohm bridge, above the ideal 49.8 ohm to
+cover the reference-state loss. Centred on the
+extracted cascade between the corners.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.18 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
-T {42.7 ohm, matched to the bridge, less the
-4.9 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
+T {38.9 ohm, matched to the bridge, less the
+7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=7.44 L=7.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
-T {190 fF. Gives the attenuation state the lag
+T {114 fF. Gives the attenuation state the lag
 that the off stacks give the reference state.} 740 -980 0 0 0.20 0.20 {}
 T {Switches} -950 -480 0 0 0.40 0.40 {}
 L 4 -950 -455 2250 -455 {}
@@ -58,9 +58,9 @@ C {lab_pin.sym} -880 -380 0 1 {name=l19 sig_type=std_logic lab=in_strap}
 C {lab_pin.sym} -920 -350 0 0 {name=l20 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -880 -320 0 1 {name=l21 sig_type=std_logic lab=s}
 C {lab_pin.sym} -880 -350 0 1 {name=l22 sig_type=std_logic lab=pw1}
-T {2 x 420 um (84 x 5 um), in side.
-3.0 ohm in series. Wider adds body and
-island load that spoils S11.} -760 -380 0 0 0.20 0.20 {}
+T {2 x 255 um (51 x 5 um), in side.
+4.9 ohm in series. Wider adds body, island
+and strap load that spoils S11.} -760 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -350 0 0 {name=M2 L=0.15 W=255 nf=51 mult=1 ad=37.7 as=37.7 pd=275.1 ps=275.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -380 0 1 {name=l23 sig_type=std_logic lab=s}
 C {lab_pin.sym} -520 -350 0 0 {name=l24 sig_type=std_logic lab=g2}
@@ -72,37 +72,37 @@ C {lab_pin.sym} -80 -380 0 1 {name=l27 sig_type=std_logic lab=a}
 C {lab_pin.sym} -120 -350 0 0 {name=l28 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -80 -320 0 1 {name=l29 sig_type=std_logic lab=m}
 C {lab_pin.sym} -80 -350 0 1 {name=l30 sig_type=std_logic lab=pw3}
-T {260 um (52 x 5 um), top of the shunt
-stack. The stack is 4.9 ohm on. Wider
+T {165 um (33 x 5 um), top of the shunt
+stack. The stack is 7.7 ohm on. Wider
 costs reference-state S11.} 40 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=M4 L=0.15 W=165 nf=33 mult=1 ad=24.65 as=24.65 pd=179.9 ps=179.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 1 {name=l31 sig_type=std_logic lab=m}
 C {lab_pin.sym} 280 -350 0 0 {name=l32 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 320 -320 0 1 {name=l33 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 320 -350 0 1 {name=l34 sig_type=std_logic lab=pw4}
-T {260 um, bottom of the shunt stack} 440 -380 0 0 0.20 0.20 {}
+T {165 um, bottom of the shunt stack} 440 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CS model=cap_mim_m3_1 W=6.37 L=6.37 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -380 3 0 {name=l35 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -320 1 0 {name=l36 sig_type=std_logic lab=s}
-T {140 fF. Out swings half as far as in, so
+T {84 fF. Out swings half as far as in, so
 the off series stack needs this to split
-51/49.} 740 -380 0 0 0.20 0.20 {}
+evenly.} 740 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -350 0 0 {name=CT model=cap_mim_m3_1 W=3.18 L=3.18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -380 3 0 {name=l37 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1100 -320 1 0 {name=l38 sig_type=std_logic lab=m}
-T {36 fF. Splits the off shunt
-stack 51/49.} 1140 -380 0 0 0.20 0.20 {}
+T {22 fF. Splits the off shunt
+stack evenly.} 1140 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 -350 0 0 {name=RMID1 L=1.33 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -380 3 0 {name=l39 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1500 -320 1 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 -350 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {9.6 k, 7 ns on the
+T {9.6 k on the
 series stack middle} 1540 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1900 -350 0 0 {name=RMID2 L=2.38 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -380 3 0 {name=l42 sig_type=std_logic lab=m}
 C {lab_pin.sym} 1900 -320 1 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1880 -350 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {17.3 k, 7 ns on the
+T {17.3 k on the
 shunt stack middle} 1940 -380 0 0 0.20 0.20 {}
 T {Gate resistors} -950 -180 0 0 0.40 0.40 {}
 L 4 -950 -155 650 -155 {}
@@ -110,8 +110,8 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 -50 0 0 {name=RG1 L=1.52 model=res_x
 C {lab_pin.sym} -900 -80 3 0 {name=l45 sig_type=std_logic lab=se}
 C {lab_pin.sym} -900 -20 1 0 {name=l46 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -920 -50 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {11.0 k. 7 ns with the 0.64 pF
-on gate, 120 times its reactance
+T {11.0 k. About 4 ns with the 0.39 pF
+on gate, 70 times its reactance
 at 2.7 GHz.} -860 -80 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 -50 0 0 {name=RG2 L=1.52 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 -80 3 0 {name=l48 sig_type=std_logic lab=se}
@@ -122,7 +122,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 -50 0 0 {name=RG3 L=2.44 model=res_x
 C {lab_pin.sym} -100 -80 3 0 {name=l51 sig_type=std_logic lab=sh}
 C {lab_pin.sym} -100 -20 1 0 {name=l52 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -120 -50 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {17.8 k. 7 ns with the 0.39 pF
+T {17.8 k. About 4 ns with the 0.25 pF
 on gate.} -60 -80 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -50 0 0 {name=RG4 L=2.44 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -80 3 0 {name=l54 sig_type=std_logic lab=sh}
@@ -135,7 +135,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 250 0 0 {name=RPW1 L=1.43 model=res_
 C {lab_pin.sym} -900 220 3 0 {name=l57 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} -900 280 1 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 250 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {10.3 k, 6.8 ns with the
+T {10.3 k, under 7 ns with the
 p-well} -860 220 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 250 0 0 {name=RPW2 L=1.43 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -500 220 3 0 {name=l60 sig_type=std_logic lab=pw2}
@@ -146,7 +146,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 250 0 0 {name=RPW3 L=2.23 model=res_
 C {lab_pin.sym} -100 220 3 0 {name=l63 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} -100 280 1 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 250 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {16.2 k, 6.8 ns with the
+T {16.2 k, under 7 ns with the
 p-well} -60 220 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 250 0 0 {name=RPW4 L=2.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 3 0 {name=l66 sig_type=std_logic lab=pw4}
@@ -159,7 +159,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -900 550 0 0 {name=RDNW1 L=3.93 model=res
 C {lab_pin.sym} -900 520 3 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -900 580 1 0 {name=l70 sig_type=std_logic lab=dnw1}
 C {lab_pin.sym} -920 550 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {28.8 k, 6.5 ns with the island.
+T {28.8 k, under 6.5 ns with the island.
 Below 50 k so that it settles in
 10 ns at ss.} -860 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -500 550 0 0 {name=RDNW2 L=3.93 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -171,7 +171,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -100 550 0 0 {name=RDNW3 L=5.51 model=res
 C {lab_pin.sym} -100 520 3 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 580 1 0 {name=l76 sig_type=std_logic lab=dnw3}
 C {lab_pin.sym} -120 550 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {40.4 k, 6.5 ns with the
+T {40.4 k, under 6.5 ns with the
 island} -60 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 550 0 0 {name=RDNW4 L=5.51 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 520 3 0 {name=l78 sig_type=std_logic lab=vdd}
@@ -181,12 +181,11 @@ T {As RDNW3} 340 520 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 2300 -350 0 0 {name=RWB W=10 L=6.05 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 2300 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
-T {Wiring estimate of the bypass branch:
-line taps, drain and source buses and via
-stacks of the series switch, 0.4 ohm.} 2340 -380 0 0 0.20 0.20 {}
+T {Drawn metal-4 strap from the line to M1,
+10 by 6.05 um (0.03 ohm). The other branch
+metal is not in the netlist.} 2340 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 2300 50 0 0 {name=RWS W=10 L=12.57 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
-T {Wiring estimate of the shunt branch to
-ground, 0.3 ohm. Both are metal 4 so that
-they track the drawn metal over temperature.} 2340 20 0 0 0.20 0.20 {}
+T {Drawn metal-4 strap from M4 to the vss
+rail, 10 by 12.57 um (0.06 ohm).} 2340 20 0 0 0.20 0.20 {}

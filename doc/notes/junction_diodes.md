@@ -20,4 +20,4 @@ The full compression bench at 50 ns a step did not finish the +18 dBm step in 10
 
 ## 2. Fix
 
-Every bench sets rs = 0 on the 26 island diodes after each reset, with `altermod xdut.xrf.xdpwN:diodeint rs = 0` and the matching ps2dn line. The junction capacitance and the diode current are unchanged. The model name is the instance path, a colon and the model name, as ngspice prints it in the diodes' IKR warnings.
+Every bench sets rs = 0 on the 26 island diodes after each reset, with `altermod xdut.xrf.xislands.xdpwN:diodeint rs = 0` and the matching ps2dn line. The junction capacitance and the diode current are unchanged. The model name is the instance path, a colon and the model name, as ngspice prints it in the diodes' IKR warnings.
