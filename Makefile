@@ -90,13 +90,14 @@ stress: netlists
 
 # Shortest bench of each block at the crossing corners, outside CI. Each
 # run takes every corner of benches/crossings.toml, the locked ones too, and
-# its figures are kept in build/crossings.
+# its figures are kept in build/crossings. A missed row does not stop the
+# other benches, but the target still fails.
 crossings: netlists cosim merged
 	@mkdir -p $(BUILD)/crossings
-	@set -o pipefail; for bench in sparam idle settling; do \
+	@set -o pipefail; status=0; for bench in sparam idle settling; do \
 	    signoff sim benches/crossings.toml $$bench --samples 0 \
-	        | tee $(BUILD)/crossings/$$bench.txt || exit 1; \
-	done
+	        | tee $(BUILD)/crossings/$$bench.txt || status=1; \
+	done; exit $$status
 
 test: tcltest signoff
 

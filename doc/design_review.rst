@@ -96,7 +96,7 @@ A second reading of the architecture and the specification raised the cases belo
 3. Third review
 ===============
 
-The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R7 are its findings. R9 to R11 were found while the core was drawn and extracted. Each row names the run or test that covers it.
+The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R7 are its findings. R9 to R12 were found while the core was drawn, extracted and run at the crossings. Each row names the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,9 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - High
      - None yet. The step resistors must be redesigned with their heads counted and checked with a resistance extraction.
      - Pending as poly_heads. doc/notes/poly_heads.md.
+   * - R12
+     - At the crossing ff, -40 C, 1.98 V with the resistors high, the RMS attenuation error is 0.572 dB, and code 1111 spans 1.5 dB over the crossings, because the narrower switches have a wider Ron spread.
+     - High
+     - None yet. A centring can't cover the span, and wider switches give back the match. The steps must be made independent of Ron, which changes the architecture.
+     - make crossings, doc/notes/crossings.md. Pending as crossing_ff_cold.
+

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] island.tcl]
+namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space
 set cell cell_3db
 
 # ---------------------------------------------------------------------------
@@ -43,11 +44,6 @@ set rws_l        13.41
 # out ends rise straight into it, and their in ends rise through notches in
 # it to metal 5, which runs back over M1 to the in port. Metal 5 there only
 # couples across RB or M1.
-set line_w   10.0        ;# metal-4 RF line at the edges
-set clear     5.5        ;# island outline to the cell edge
-set stub      2.4        ;# plain metal 4 of the in port, left of RWB
-set spine_w   0.8
-set space     0.35       ;# between kit devices
 set pitch    [expr {$step_w + 0.5}]    ;# RB and RA differ in length (poly.9)
 set notch     0.45       ;# wide metal-4 spacing (met4.5b)
 
@@ -73,19 +69,11 @@ set cph_top  [expr {min($y_tee - 2.8, $y_m1 - 0.5)}]
 set cph_bot  [expr {$cph_top - $cph_side - 0.4}]
 set y_shunt  [expr {min($rs_bot, $cph_bot, $y_m1 - $clear) - 0.5 - $m2_h}]
 
-set bias_bot [expr {-$y_m1 + 0.5}]
-set y_vss1   [expr {$bias_bot + $rpw1_l - 0.16 + 4.32 + 1.0}]
-set y_vdd1   [expr {$bias_bot + $rdnw1_l - 0.16 + 4.32 + 1.0}]
-set y_se     [expr {$y_vdd1 + 1.0}]
-set y_top    [expr {$y_se + 0.9}]
-set bias_top [expr {$y_shunt - 0.5}]
-set y_sh     [expr {$bias_top - (max($rg2_l, $rg3_l) - 0.16 + 4.32) - 1.0}]
-set y_vdd2   [expr {$bias_top - (max($rdnw2_l, $rdnw3_l) - 0.16 + 4.32) - 1.0}]
-set y_rail   [expr {min($y_vdd2 - 1.0, $y_shunt - $rws_l)}]
-set y_bottom [expr {$y_rail - 3.0}]
+lassign [island::levels $y_m1 $y_shunt [list $rpw1_l $rdnw1_l] \
+             [list [expr {max($rg2_l, $rg3_l)}] [expr {max($rdnw2_l, $rdnw3_l)}]] $rws_l] \
+    bias_bot y_vss1 y_vdd1 y_se y_top bias_top y_sh y_vdd2 y_rail y_bottom
 
-load $cell -silent
-box 0 0 0 0
+island::start $cell
 
 # ---------------------------------------------------------------------------
 # Series switch M1 and the RF line
@@ -94,14 +82,8 @@ set m1 [island::draw $cell 1 $finger_w $m1_nf $m1_rows $x_m1 $y_m1 taps top]
 island::strap [dict get $m1 drain]
 island::strap [dict get $m1 source]
 
-lassign [dict get $m1 drain] ix1 iy1 ix2 iy2
-island::rect m4 0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]
-island::rect rm4 $stub [expr {-$rwb_w / 2.0}] $ix1 [expr {$rwb_w / 2.0}]
-island::net in_strap metal4 [expr {$ix1 + 0.7}] 0
-set rwb_length [expr {$ix1 - $stub}]
-
 lassign [dict get $m1 source] ox1 oy1 ox2 oy2
-island::rect m4 $ox1 [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+set rwb_length [island::rf_line [dict get $m1 drain] [dict get $m1 source] $rwb_w $width]
 
 # ---------------------------------------------------------------------------
 # Bridge and arms under the out line
@@ -157,7 +139,6 @@ set m3 [island::draw $cell 3 $finger_w $m3_nf $m3_rows $x_m3 $y_shunt gate botto
 lassign [dict get $m2 source] ax1 ay1 ax2 ay2
 lassign [dict get $m2 drain]  mx1 my1 mx2 my2
 lassign [dict get $m3 source] nx1 ny1 nx2 ny2
-lassign [dict get $m3 drain]  vx1 vy1 vx2 vy2
 foreach key {source drain} {
     island::strap [dict get $m2 $key]
     island::strap [dict get $m3 $key]
@@ -180,65 +161,29 @@ island::net m metal3 [expr {$nx2 + 0.5}] [expr {($my1 + $my2) / 2.0}]
 # ---------------------------------------------------------------------------
 # Series bias above M1
 # ---------------------------------------------------------------------------
-lassign [dict get $m1 gate] gx1 gy1 gx2 gy2
-set g1_x [expr {($gx1 + $gx2) / 2.0}]
-set rg [island::xhigh RG1 $rg1_l $g1_x [expr {$bias_bot + $rg1_l - 0.16 + 4.32}]]
-island::rect m1 $gx1 [expr {$gy2 - 0.5}] $gx2 [expr {[lindex $rg 1] + 1.0}]
-island::net g1 metal1 $g1_x [expr {$gy2 - 0.2}]
-island::pad_to $rg top $y_se
+lassign [island::bias 1 $m1 above $bias_bot [list $rg1_l $rdnw1_l $rpw1_l] [list $y_se $y_vdd1 $y_vss1]] \
+    g1_x ring_x tap_x
 island::rect m2 [expr {$g1_x - 0.5}] [expr {$y_se - 0.4}] [expr {$g1_x + 0.5}] $y_top
 island::pin se metal2 [expr {$g1_x - 0.5}] [expr {$y_top - 0.5}] [expr {$g1_x + 0.5}] $y_top
 
-lassign [dict get $m1 ring] nrx1 nry1 nrx2 nry2
-set xc [expr {$nrx1 + 1.2}]
-set r [island::xhigh RDNW1 $rdnw1_l $xc [expr {$bias_bot + $rdnw1_l - 0.16 + 4.32}]]
-island::rect m1 [expr {$xc - 0.2}] $nry1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
-island::pad_to $r top $y_vdd1
-
-lassign [dict get $m1 tap] tx1 ty1 tx2 ty2
-set xc [expr {$tx2 - 0.5}]
-set r [island::xhigh RPW1 $rpw1_l $xc [expr {$bias_bot + $rpw1_l - 0.16 + 4.32}]]
-island::rect m1 [expr {$xc - 0.2}] $ty1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
-island::pad_to $r top $y_vss1
-
-island::rect m2 $x_vss [expr {$y_vss1 - 0.4}] [expr {$xc + 0.25}] [expr {$y_vss1 + 0.4}]
+island::rect m2 $x_vss [expr {$y_vss1 - 0.4}] [expr {$tap_x + 0.25}] [expr {$y_vss1 + 0.4}]
 island::stack $x_vss [expr {$y_vss1 - 0.4}] [expr {$x_vss + $spine_w}] [expr {$y_vss1 + 0.4}] 2 3
-island::rect m2 $x_vdd [expr {$y_vdd1 - 0.4}] [expr {$nrx1 + 1.45}] [expr {$y_vdd1 + 0.4}]
+island::rect m2 $x_vdd [expr {$y_vdd1 - 0.4}] [expr {$ring_x + 0.25}] [expr {$y_vdd1 + 0.4}]
 island::stack $x_vdd [expr {$y_vdd1 - 0.4}] [expr {$x_vdd + $spine_w}] [expr {$y_vdd1 + 0.4}] 2 3
 
 # ---------------------------------------------------------------------------
 # Shunt bias under the stack, vss straight to the rail
 # ---------------------------------------------------------------------------
 set gates {}
-foreach index {2 3} sw [list $m2 $m3] rg_l [list $rg2_l $rg3_l] \
-        rdnw_l [list $rdnw2_l $rdnw3_l] rpw_l [list $rpw2_l $rpw3_l] {
-    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
-    set xc [expr {($gx1 + $gx2) / 2.0}]
-    lappend gates $xc
-    set rg [island::xhigh RG$index $rg_l $xc $bias_top]
-    island::rect m1 $gx1 [expr {[lindex $rg 3] - 1.0}] $gx2 [expr {$gy1 + 0.5}]
-    island::net g$index metal1 $xc [expr {$gy1 + 0.2}]
-    island::pad_to $rg bottom $y_sh
-
-    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
-    set xc [expr {$rx1 + 1.2}]
-    set r [island::xhigh RDNW$index $rdnw_l $xc $bias_top]
-    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ry2
-    island::pad_to $r bottom $y_vdd2
-
-    lassign [dict get $sw tap] tx1 ty1 tx2 ty2
-    set xc [expr {$tx2 - 0.5}]
-    set r [island::xhigh RPW$index $rpw_l $xc $bias_top]
-    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ty2
-    island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+foreach index {2 3} sw [list $m2 $m3] \
+        lengths [list [list $rg2_l $rdnw2_l $rpw2_l] [list $rg3_l $rdnw3_l $rpw3_l]] {
+    set columns [island::bias $index $sw below $bias_top $lengths \
+        [list $y_sh $y_vdd2 [expr {$y_rail - 0.5}]]]
+    lappend gates [lindex $columns 0]
 }
 
 # RMID from the bridge between M3 and M2
-set xc [expr {($nx2 + $mx1) / 2.0}]
-set r [island::xhigh RMID $rmid_l $xc $bias_top]
-island::rect m3 [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {$my1 + 1.0}]
-island::stack [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {[lindex $r 3] - 0.5}] 1 3
-island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+island::mid_bias RMID $rmid_l [expr {($nx2 + $mx1) / 2.0}] below $bias_top $my1 [expr {$y_rail - 0.5}]
 
 island::rect m2 $x_sh [expr {$y_sh - 0.4}] [expr {[lindex $gates 0] + 0.25}] [expr {$y_sh + 0.4}]
 island::stack $x_sh [expr {$y_sh - 0.4}] [expr {$x_sh + $spine_w}] [expr {$y_sh + 0.4}] 2 3
@@ -247,46 +192,12 @@ island::stack $x_vdd [expr {$y_vdd2 - 0.4}] [expr {$x_vdd + $spine_w}] [expr {$y
 
 # Left collector of M3 through RWS to the rail, over the spines and the
 # bias resistors of M3. Its top edge runs along the bottom of the ring.
-set rws_x1 [expr {$x_sh - 0.1}]
-set rws_x2 [expr {$rws_x1 + $rws_w}]
-set rws_top [expr {$y_rail + $rws_l}]
-island::stack $rws_x1 $rws_top $vx2 $vy2 4 5
-island::rect m4 $rws_x1 $rws_top $rws_x2 [expr {$rws_top + 0.6}]
-island::net vss_strap metal4 [expr {$rws_x1 + 0.5}] [expr {$rws_top + 0.3}]
-island::rect rm4 $rws_x1 $y_rail $rws_x2 $rws_top
-set rws_length [expr {$rws_top - $y_rail}]
-island::rect m4 $rws_x1 [expr {$y_bottom + 0.2}] $rws_x2 $y_rail
-island::stack [expr {$rws_x1 + 0.2}] [expr {$y_bottom + 0.2}] [expr {$rws_x2 - 0.2}] [expr {$y_rail - 0.2}] 2 4
+set rws_length [island::vss_strap [dict get $m3 drain] left [expr {$x_sh - 0.1}] $rws_w $rws_l $y_rail $y_bottom]
 
 # ---------------------------------------------------------------------------
-# Spines and rail
+# Spines, rail and ports
 # ---------------------------------------------------------------------------
-# The spines cross the in line on metal 2, which couples to metal 4 at a
-# quarter of the rate of metal 3.
-set cross [expr {$line_w / 2.0 + 1.2}]
-foreach {x y1 y2} [list $x_sh $y_sh [expr {$y_top - 0.5}] \
-                        $x_vdd $y_vdd2 [expr {$y_top - 0.5}] \
-                        $x_vss [expr {$y_bottom + 0.2}] [expr {$y_vss1 + 0.4}]] {
-    island::rect m3 $x $y1 [expr {$x + $spine_w}] [expr {-$cross}]
-    island::rect m3 $x $cross [expr {$x + $spine_w}] $y2
-    island::rect m2 $x [expr {-$cross}] [expr {$x + $spine_w}] $cross
-    island::stack $x [expr {-$cross}] [expr {$x + $spine_w}] [expr {-$cross + 0.8}] 2 3
-    island::stack $x [expr {$cross - 0.8}] [expr {$x + $spine_w}] $cross 2 3
-}
-island::stack $x_vss [expr {$y_bottom + 0.2}] [expr {$x_vss + $spine_w}] [expr {$y_rail - 0.2}] 2 3
-foreach name {sh vdd} x [list $x_sh $x_vdd] {
-    island::stack $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] [expr {$y_top - 0.5}] 2 3
-    island::rect m2 $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] $y_top
-    island::pin $name metal2 $x [expr {$y_top - 0.5}] [expr {$x + $spine_w}] $y_top
-}
-
-island::rail $width $y_bottom $y_rail
-
-# ---------------------------------------------------------------------------
-# Ports and output
-# ---------------------------------------------------------------------------
-island::pin in  metal4 0 [expr {-$line_w / 2.0}] 0.5 [expr {$line_w / 2.0}]
-island::pin out metal4 [expr {$width - 0.5}] [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+island::frame $width [list $x_sh $x_vdd $x_vss] [list $y_sh $y_vdd2 $y_vss1] $y_top $y_bottom $y_rail
 
 puts [format "RWB W=%.2f L=%.2f" $rwb_w $rwb_length]
 puts [format "RWS W=%.2f L=%.2f" $rws_w $rws_length]

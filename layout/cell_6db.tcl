@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] island.tcl]
+namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space
 set cell cell_6db
 
 # ---------------------------------------------------------------------------
@@ -39,11 +40,6 @@ set rws_l        12.57
 # ---------------------------------------------------------------------------
 # The arm and bridge resistors and CS sit in the gap between M1 and M2, so
 # in and out reach them over the islands on metal 5 and not over substrate.
-set line_w   10.0        ;# metal-4 RF line at the edges
-set clear     5.5        ;# island outline to the cell edge
-set stub      2.4        ;# plain metal 4 of the in port, left of RWB
-set spine_w   0.8
-set space     0.35       ;# between kit devices
 set cap_space 1.1        ;# CS outline to the resistor heads (capm.11)
 
 lassign [island::size $finger_w $series_nf $series_rows] series_w series_h
@@ -72,19 +68,10 @@ set cph_top  [expr {$y_series - 0.5}]
 set cph_bot  [expr {$cph_top - $cph_side - 0.4}]
 set y_shunt  [expr {min($rs_bot, $cph_bot, $y_series - $clear) - 0.5 - $shunt_h}]
 
-set bias_bot [expr {-$y_series + 0.5}]
-set y_vss1   [expr {$bias_bot + $rpw12_l - 0.16 + 4.32 + 1.0}]
-set y_vdd1   [expr {$bias_bot + $rdnw12_l - 0.16 + 4.32 + 1.0}]
-set y_se     [expr {$y_vdd1 + 1.0}]
-set y_top    [expr {$y_se + 0.9}]
-set bias_top [expr {$y_shunt - 0.5}]
-set y_sh     [expr {$bias_top - ($rg34_l - 0.16 + 4.32) - 1.0}]
-set y_vdd2   [expr {$bias_top - ($rdnw34_l - 0.16 + 4.32) - 1.0}]
-set y_rail   [expr {min($y_vdd2 - 1.0, $y_shunt - $rws_l)}]
-set y_bottom [expr {$y_rail - 3.0}]
+lassign [island::levels $y_series $y_shunt [list $rpw12_l $rdnw12_l] [list $rg34_l $rdnw34_l] $rws_l] \
+    bias_bot y_vss1 y_vdd1 y_se y_top bias_top y_sh y_vdd2 y_rail y_bottom
 
-load $cell -silent
-box 0 0 0 0
+island::start $cell
 
 # ---------------------------------------------------------------------------
 # Series stack M1 M2 with CS
@@ -108,16 +95,9 @@ foreach x [list $sx1 [expr {$dx2 - 1.4}]] {
 }
 island::net s metal3 [expr {$sx1 + 0.7}] 0
 
-# In port, RWB and the drain of M1
-lassign [dict get $m1 drain] ix1 iy1 ix2 iy2
-island::rect m4 0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]
-island::rect rm4 $stub [expr {-$rwb_w / 2.0}] $ix1 [expr {$rwb_w / 2.0}]
-island::net in_strap metal4 [expr {$ix1 + 0.7}] 0
-set rwb_length [expr {$ix1 - $stub}]
-
-# Out line from the source of M2 to the edge
+# In port, RWB and the out line
 lassign [dict get $m2 source] ox1 oy1 ox2 oy2
-island::rect m4 $ox1 [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+set rwb_length [island::rf_line [dict get $m1 drain] [dict get $m2 source] $rwb_w $width]
 
 # ---------------------------------------------------------------------------
 # Bridge and arms in the gap
@@ -170,7 +150,6 @@ set m4 [island::draw $cell 4 $finger_w $shunt_nf $shunt_rows $x_m4 $y_shunt gate
 lassign [dict get $m3 drain]  ax1 ay1 ax2 ay2
 lassign [dict get $m3 source] mx1 my1 mx2 my2
 lassign [dict get $m4 drain]  nx1 ny1 nx2 ny2
-lassign [dict get $m4 source] vx1 vy1 vx2 vy2
 island::strap [dict get $m3 source]
 island::strap [dict get $m4 drain]
 island::strap [dict get $m4 source]
@@ -212,33 +191,13 @@ island::net a metal5 [expr {$ax1 + 0.8}] [expr {($ay1 + $ay2) / 2.0}]
 # ---------------------------------------------------------------------------
 set gates {}
 foreach index {1 2} sw [list $m1 $m2] {
-    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
-    set xc [expr {($gx1 + $gx2) / 2.0}]
-    set rg [island::xhigh RG$index $rg12_l $xc [expr {$bias_bot + $rg12_l - 0.16 + 4.32}]]
-    island::rect m1 $gx1 [expr {$gy2 - 0.5}] $gx2 [expr {[lindex $rg 1] + 1.0}]
-    island::net g$index metal1 $xc [expr {$gy2 - 0.2}]
-    island::pad_to $rg top $y_se
-    lappend gates $xc
-
-    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
-    set xc [expr {$rx1 + 1.2}]
-    set r [island::xhigh RDNW$index $rdnw12_l $xc [expr {$bias_bot + $rdnw12_l - 0.16 + 4.32}]]
-    island::rect m1 [expr {$xc - 0.2}] $ry1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
-    island::pad_to $r top $y_vdd1
-
-    lassign [dict get $sw tap] tx1 ty1 tx2 ty2
-    set xc [expr {$tx2 - 0.5}]
-    set r [island::xhigh RPW$index $rpw12_l $xc [expr {$bias_bot + $rpw12_l - 0.16 + 4.32}]]
-    island::rect m1 [expr {$xc - 0.2}] $ty1 [expr {$xc + 0.2}] [expr {[lindex $r 1] + 1.0}]
-    island::pad_to $r top $y_vss1
+    set columns [island::bias $index $sw above $bias_bot \
+        [list $rg12_l $rdnw12_l $rpw12_l] [list $y_se $y_vdd1 $y_vss1]]
+    lappend gates [lindex $columns 0]
 }
 
 # RMID1 from the drain strap of M2
-set xc [expr {$dx1 + 0.6}]
-set r [island::xhigh RMID1 $rmid1_l $xc [expr {$bias_bot + $rmid1_l - 0.16 + 4.32}]]
-island::rect m3 [expr {$xc - 0.3}] [expr {$dy2 - 1.0}] [expr {$xc + 0.3}] [expr {[lindex $r 1] + 1.3}]
-island::stack [expr {$xc - 0.3}] [expr {[lindex $r 1] + 0.5}] [expr {$xc + 0.3}] [expr {[lindex $r 1] + 1.3}] 1 3
-island::pad_to $r top $y_vss1
+island::mid_bias RMID1 $rmid1_l [expr {$dx1 + 0.6}] above $bias_bot $dy2 $y_vss1
 
 lassign $gates g1_x g2_x
 island::rect m2 [expr {$g1_x - 0.25}] [expr {$y_se - 0.4}] [expr {$g2_x + 0.25}] [expr {$y_se + 0.4}]
@@ -255,33 +214,13 @@ foreach {y_line x_line} [list $y_vdd1 $x_vdd $y_vss1 $x_vss] {
 # ---------------------------------------------------------------------------
 set gates {}
 foreach index {3 4} sw [list $m3 $m4] {
-    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
-    set xc [expr {($gx1 + $gx2) / 2.0}]
-    lappend gates $xc
-    set rg [island::xhigh RG$index $rg34_l $xc $bias_top]
-    island::rect m1 $gx1 [expr {[lindex $rg 3] - 1.0}] $gx2 [expr {$gy1 + 0.5}]
-    island::net g$index metal1 $xc [expr {$gy1 + 0.2}]
-    island::pad_to $rg bottom $y_sh
-
-    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
-    set xc [expr {$rx1 + 1.2}]
-    set r [island::xhigh RDNW$index $rdnw34_l $xc $bias_top]
-    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ry2
-    island::pad_to $r bottom $y_vdd2
-
-    lassign [dict get $sw tap] tx1 ty1 tx2 ty2
-    set xc [expr {$tx2 - 0.5}]
-    set r [island::xhigh RPW$index $rpw34_l $xc $bias_top]
-    island::rect m1 [expr {$xc - 0.2}] [expr {[lindex $r 3] - 1.0}] [expr {$xc + 0.2}] $ty2
-    island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+    set columns [island::bias $index $sw below $bias_top \
+        [list $rg34_l $rdnw34_l $rpw34_l] [list $y_sh $y_vdd2 [expr {$y_rail - 0.5}]]]
+    lappend gates [lindex $columns 0]
 }
 
 # RMID2 from the bridge between M3 and M4
-set xc [expr {$lane_x2 + 1.0}]
-set r [island::xhigh RMID2 $rmid2_l $xc $bias_top]
-island::rect m3 [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {$my1 + 1.0}]
-island::stack [expr {$xc - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$xc + 0.3}] [expr {[lindex $r 3] - 0.5}] 1 3
-island::pad_to $r bottom [expr {$y_rail - 0.5}] 0
+island::mid_bias RMID2 $rmid2_l [expr {$lane_x2 + 1.0}] below $bias_top $my1 [expr {$y_rail - 0.5}]
 
 island::rect m2 [expr {[lindex $gates 0] - 0.25}] [expr {$y_sh - 0.4}] [expr {$x_sh + $spine_w}] [expr {$y_sh + 0.4}]
 island::stack $x_sh [expr {$y_sh - 0.4}] [expr {$x_sh + $spine_w}] [expr {$y_sh + 0.4}] 2 3
@@ -290,46 +229,12 @@ island::stack $x_vdd [expr {$y_vdd2 - 0.4}] [expr {$x_vdd + $spine_w}] [expr {$y
 
 # Source of M4 through RWS to the rail, over the spines and the bias
 # resistors of M4. Its top edge runs along the bottom of the ring.
-set rws_x2 [expr {$x_vss + $spine_w + 0.5}]
-set rws_x1 [expr {$rws_x2 - $rws_w}]
-set rws_top [expr {$y_rail + $rws_l}]
-island::stack $vx1 $rws_top $rws_x2 $vy2 4 5
-island::rect m4 $rws_x1 $rws_top $rws_x2 [expr {$rws_top + 0.6}]
-island::net vss_strap metal4 [expr {$rws_x2 - 0.5}] [expr {$rws_top + 0.3}]
-island::rect rm4 $rws_x1 $y_rail $rws_x2 $rws_top
-set rws_length [expr {$rws_top - $y_rail}]
-island::rect m4 $rws_x1 [expr {$y_bottom + 0.2}] $rws_x2 $y_rail
-island::stack [expr {$rws_x1 + 0.2}] [expr {$y_bottom + 0.2}] [expr {$rws_x2 - 0.2}] [expr {$y_rail - 0.2}] 2 4
+set rws_length [island::vss_strap [dict get $m4 source] right [expr {$x_vss + $spine_w + 0.5}] $rws_w $rws_l $y_rail $y_bottom]
 
 # ---------------------------------------------------------------------------
-# Spines and rail
+# Spines, rail and ports
 # ---------------------------------------------------------------------------
-# The spines cross the out line on metal 2, which couples to metal 4 at a
-# quarter of the rate of metal 3.
-set cross [expr {$line_w / 2.0 + 1.2}]
-foreach {x y1 y2} [list $x_sh $y_sh [expr {$y_top - 0.5}] \
-                        $x_vdd $y_vdd2 [expr {$y_top - 0.5}] \
-                        $x_vss [expr {$y_bottom + 0.2}] [expr {$y_vss1 + 0.4}]] {
-    island::rect m3 $x $y1 [expr {$x + $spine_w}] [expr {-$cross}]
-    island::rect m3 $x $cross [expr {$x + $spine_w}] $y2
-    island::rect m2 $x [expr {-$cross}] [expr {$x + $spine_w}] $cross
-    island::stack $x [expr {-$cross}] [expr {$x + $spine_w}] [expr {-$cross + 0.8}] 2 3
-    island::stack $x [expr {$cross - 0.8}] [expr {$x + $spine_w}] $cross 2 3
-}
-island::stack $x_vss [expr {$y_bottom + 0.2}] [expr {$x_vss + $spine_w}] [expr {$y_rail - 0.2}] 2 3
-foreach name {sh vdd} x [list $x_sh $x_vdd] {
-    island::stack $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] [expr {$y_top - 0.5}] 2 3
-    island::rect m2 $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] $y_top
-    island::pin $name metal2 $x [expr {$y_top - 0.5}] [expr {$x + $spine_w}] $y_top
-}
-
-island::rail $width $y_bottom $y_rail
-
-# ---------------------------------------------------------------------------
-# Ports and output
-# ---------------------------------------------------------------------------
-island::pin in  metal4 0 [expr {-$line_w / 2.0}] 0.5 [expr {$line_w / 2.0}]
-island::pin out metal4 [expr {$width - 0.5}] [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+island::frame $width [list $x_sh $x_vdd $x_vss] [list $y_sh $y_vdd2 $y_vss1] $y_top $y_bottom $y_rail
 
 puts [format "RWB W=%.2f L=%.2f" $rwb_w $rwb_length]
 puts [format "RWS W=%.2f L=%.2f" $rws_w $rws_length]

@@ -20,10 +20,11 @@
 #     bottom) for the side of the n-well tap and of the p-well tap that
 #     leaves the island. The outline does not depend on them.
 #     Outlines of two islands must stay 5.5 um apart (dnwell.3).
-# The wiring helpers below it (rect, stack, place, xhigh, generic, mim,
-# pad_to, pad_up, head, mirror, tap_down, strap, pin, net, rail, finish)
-# work in um, and those that place a kit device return its box
-# {x1 y1 x2 y2}.
+# The wiring helpers below it (rect, stack, bounds, place, xhigh, generic,
+# mim, pad_to, pad_up, head, mirror, tap_down, strap, pin, net, rail,
+# finish) work in um, and those that place a kit device return its box
+# {x1 y1 x2 y2}. The parts at the end (levels, start, rf_line, bias,
+# mid_bias, vss_strap, frame) are shared by cell_6db and cell_3db.
 
 namespace eval island {
 
@@ -45,6 +46,13 @@ namespace eval island {
     # Ring: deep n-well 1.1 um inside, n-well 0.4 um outside it
     variable ring       1.50
     variable dnw_inset  0.40
+
+    # Floor plan of the bridged-T cells
+    variable line_w     10.0    ;# metal-4 RF line at the edges
+    variable clear      5.5     ;# island outline to the cell edge
+    variable stub       2.4     ;# plain metal 4 of the in port, left of RWB
+    variable spine_w    0.8
+    variable space      0.35    ;# between kit devices
 }
 
 proc island::fmt {value} {
@@ -78,16 +86,21 @@ proc island::stack {x1 y1 x2 y2 from to} {
     }
 }
 
-proc island::place {name generator parameters x y} {
-    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sky130::$generator $name {*}$parameters
+# Box of a placed cell in um, leaving nothing selected
+proc island::bounds {name} {
     select cell $name
     set saved [units]
     units microns
-    set bounds [box values]
+    set values [box values]
     units {*}$saved
     select clear
-    return [round $bounds]
+    return [round $values]
+}
+
+proc island::place {name generator parameters x y} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    magic::gencell sky130::$generator $name {*}$parameters
+    return [bounds $name]
 }
 
 proc island::row_counts {fingers rows} {
@@ -381,12 +394,7 @@ proc island::head {bounds end level {width 1.6} {height 1.0}} {
 proc island::mirror {name} {
     select cell $name
     sideways
-    set saved [units]
-    units microns
-    set bounds [box values]
-    units {*}$saved
-    select clear
-    return [round $bounds]
+    return [bounds $name]
 }
 
 # Metal-3 node (a MIM bottom plate or a bridge) down to an xhigh resistor
@@ -451,4 +459,161 @@ proc island::finish {cell} {
         feedback find $entry
         puts "feedback: [feedback why]"
     }
+}
+
+# ---------------------------------------------------------------------------
+# Parts of the bridged-T cells
+# ---------------------------------------------------------------------------
+# Bias lines over the series islands, which are centred on y = 0 with
+# their bottom at Y_SERIES, and under the shunt islands, whose bottom is
+# at Y_SHUNT. ABOVE holds the longest RPW and RDNW over the series
+# islands, BELOW the longest RG and RDNW under the shunt islands. Returns
+# bias_bot y_vss1 y_vdd1 y_se y_top bias_top y_sh y_vdd2 y_rail y_bottom.
+proc island::levels {y_series y_shunt above below rws_l} {
+    lassign $above rpw_l rdnw_l
+    lassign $below rg_l rdnw_below_l
+    set bias_bot [expr {-$y_series + 0.5}]
+    set y_vss1   [expr {$bias_bot + $rpw_l - 0.16 + 4.32 + 1.0}]
+    set y_vdd1   [expr {$bias_bot + $rdnw_l - 0.16 + 4.32 + 1.0}]
+    set y_se     [expr {$y_vdd1 + 1.0}]
+    set y_top    [expr {$y_se + 0.9}]
+    set bias_top [expr {$y_shunt - 0.5}]
+    set y_sh     [expr {$bias_top - ($rg_l - 0.16 + 4.32) - 1.0}]
+    set y_vdd2   [expr {$bias_top - ($rdnw_below_l - 0.16 + 4.32) - 1.0}]
+    set y_rail   [expr {min($y_vdd2 - 1.0, $y_shunt - $rws_l)}]
+    set y_bottom [expr {$y_rail - 3.0}]
+    return [list $bias_bot $y_vss1 $y_vdd1 $y_se $y_top $bias_top $y_sh $y_vdd2 $y_rail $y_bottom]
+}
+
+proc island::start {cell} {
+    load $cell -silent
+    box 0 0 0 0
+}
+
+# In stub, RWB from it to the DRAIN collector and the out line from the
+# SOURCE collector to the cell edge at WIDTH, all centred on y = 0.
+# Returns the drawn length of RWB.
+proc island::rf_line {drain source strap_w width} {
+    variable line_w
+    variable stub
+    set x_drain  [lindex $drain 0]
+    set x_source [lindex $source 0]
+    rect m4  0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]
+    rect rm4 $stub [expr {-$strap_w / 2.0}] $x_drain [expr {$strap_w / 2.0}]
+    net in_strap metal4 [expr {$x_drain + 0.7}] 0
+    rect m4  $x_source [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
+    return [expr {$x_drain - $stub}]
+}
+
+# RG, RDNW and RPW of switch INDEX, drawn by draw as SW. They stand on
+# BASE above the island or hang from BASE below it, with their pads on
+# the lines at LEVELS {gate ring tap}. Below the island RPW runs on into
+# the rail in metal 1 and takes no via. Returns the x of the three.
+proc island::bias {index sw side base lengths levels} {
+    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
+    lassign [dict get $sw ring] rx1 ry1 rx2 ry2
+    lassign [dict get $sw tap]  tx1 ty1 tx2 ty2
+    set gate_x [expr {($gx1 + $gx2) / 2.0}]
+    set ring_x [expr {$rx1 + 1.2}]
+    set tap_x  [expr {$tx2 - 0.5}]
+    if {$side eq "above"} {
+        set edges   [list [expr {$gy2 - 0.5}] $ry1 $ty1]
+        set label_y [expr {$gy2 - 0.2}]
+    } else {
+        set edges   [list [expr {$gy1 + 0.5}] $ry2 $ty2]
+        set label_y [expr {$gy1 + 0.2}]
+    }
+    set spans [list $gx1 $gx2 \
+                    [expr {$ring_x - 0.2}] [expr {$ring_x + 0.2}] \
+                    [expr {$tap_x - 0.2}]  [expr {$tap_x + 0.2}]]
+
+    foreach prefix {RG RDNW RPW} length $lengths x [list $gate_x $ring_x $tap_x] \
+            {x1 x2} $spans edge $edges level $levels {
+        if {$side eq "above"} {
+            set r [xhigh $prefix$index $length $x [expr {$base + $length - 0.16 + 4.32}]]
+            rect m1 $x1 $edge $x2 [expr {[lindex $r 1] + 1.0}]
+            pad_to $r top $level
+        } else {
+            set r [xhigh $prefix$index $length $x $base]
+            rect m1 $x1 [expr {[lindex $r 3] - 1.0}] $x2 $edge
+            pad_to $r bottom $level [expr {$prefix ne "RPW"}]
+        }
+    }
+    net g$index metal1 $gate_x $label_y
+    return [list $gate_x $ring_x $tap_x]
+}
+
+# RMID at X from the metal-3 node whose edge toward it is at NODE, placed
+# like the bias resistors and with its pad on the line at LEVEL. Below
+# the stack it runs on into the rail without a via.
+proc island::mid_bias {name length x side base node level} {
+    if {$side eq "above"} {
+        set r [xhigh $name $length $x [expr {$base + $length - 0.16 + 4.32}]]
+        rect m3 [expr {$x - 0.3}] [expr {$node - 1.0}] [expr {$x + 0.3}] [expr {[lindex $r 1] + 1.3}]
+        stack [expr {$x - 0.3}] [expr {[lindex $r 1] + 0.5}] [expr {$x + 0.3}] [expr {[lindex $r 1] + 1.3}] 1 3
+        pad_to $r top $level
+    } else {
+        set r [xhigh $name $length $x $base]
+        rect m3 [expr {$x - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$x + 0.3}] [expr {$node + 1.0}]
+        stack [expr {$x - 0.3}] [expr {[lindex $r 3] - 1.3}] [expr {$x + 0.3}] [expr {[lindex $r 3] - 0.5}] 1 3
+        pad_to $r bottom $level 0
+    }
+}
+
+# RWS, the metal-4 strap from the top of COLLECTOR down to the rail, with
+# its END edge (left or right) at X. Its top edge stays LENGTH above the
+# rail. Returns the drawn length.
+proc island::vss_strap {collector end x strap_w length y_rail y_bottom} {
+    lassign $collector cx1 cy1 cx2 cy2
+    if {$end eq "right"} {
+        set x2 $x
+        set x1 [expr {$x2 - $strap_w}]
+        set reach   [list $cx1 $x2]
+        set label_x [expr {$x2 - 0.5}]
+    } else {
+        set x1 $x
+        set x2 [expr {$x1 + $strap_w}]
+        set reach   [list $x1 $cx2]
+        set label_x [expr {$x1 + 0.5}]
+    }
+    set top [expr {$y_rail + $length}]
+    stack [lindex $reach 0] $top [lindex $reach 1] $cy2 4 5
+    rect m4 $x1 $top $x2 [expr {$top + 0.6}]
+    net vss_strap metal4 $label_x [expr {$top + 0.3}]
+    rect rm4 $x1 $y_rail $x2 $top
+    rect m4 $x1 [expr {$y_bottom + 0.2}] $x2 $y_rail
+    stack [expr {$x1 + 0.2}] [expr {$y_bottom + 0.2}] [expr {$x2 - 0.2}] [expr {$y_rail - 0.2}] 2 4
+    return [expr {$top - $y_rail}]
+}
+
+# Spines sh, vdd and vss at XS, the rail and the in and out ports. sh and
+# vdd rise from their lines at LEVELS to pins at Y_TOP, and vss rises from
+# the rail to its own line. The spines cross the RF line on metal 2,
+# which couples to metal 4 at a quarter of the rate of metal 3.
+proc island::frame {width xs levels y_top y_bottom y_rail} {
+    variable line_w
+    variable spine_w
+    lassign $xs     x_sh x_vdd x_vss
+    lassign $levels y_sh y_vdd y_vss
+
+    set cross [expr {$line_w / 2.0 + 1.2}]
+    foreach {x y1 y2} [list $x_sh  $y_sh [expr {$y_top - 0.5}] \
+                            $x_vdd $y_vdd [expr {$y_top - 0.5}] \
+                            $x_vss [expr {$y_bottom + 0.2}] [expr {$y_vss + 0.4}]] {
+        rect m3 $x $y1 [expr {$x + $spine_w}] [expr {-$cross}]
+        rect m3 $x $cross [expr {$x + $spine_w}] $y2
+        rect m2 $x [expr {-$cross}] [expr {$x + $spine_w}] $cross
+        stack $x [expr {-$cross}] [expr {$x + $spine_w}] [expr {-$cross + 0.8}] 2 3
+        stack $x [expr {$cross - 0.8}] [expr {$x + $spine_w}] $cross 2 3
+    }
+    stack $x_vss [expr {$y_bottom + 0.2}] [expr {$x_vss + $spine_w}] [expr {$y_rail - 0.2}] 2 3
+    foreach name {sh vdd} x [list $x_sh $x_vdd] {
+        stack $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] [expr {$y_top - 0.5}] 2 3
+        rect m2 $x [expr {$y_top - 1.2}] [expr {$x + $spine_w}] $y_top
+        pin $name metal2 $x [expr {$y_top - 0.5}] [expr {$x + $spine_w}] $y_top
+    }
+
+    rail $width $y_bottom $y_rail
+    pin in  metal4 0 [expr {-$line_w / 2.0}] 0.5 [expr {$line_w / 2.0}]
+    pin out metal4 [expr {$width - 0.5}] [expr {-$line_w / 2.0}] $width [expr {$line_w / 2.0}]
 }

@@ -24,37 +24,59 @@ SCLK SDI LE RST_N ─► crustep_spi (SV) ─► q[3:0], q_n[3:0] ─► driver 
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/crustep.toml` on commit 4676c15 (2026-12-20, 286 s on 8 cores). Every figure is from the schematic: the leaf cells are xschem netlists with estimated wire capacitance and wiring resistance, and no layout has been drawn or extracted yet. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
+The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The extracted figures below come from `signoff run signoff/crustep.toml` on commit f9c73f9 (2026-12-20, 597 s on 8 cores). In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the run as schematic for that reason. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+| Row | Limit | Schematic, worst corner | Extracted tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| RMS attenuation error (dB) | 0.5 | 0.077 | 0.125 | 0.101 | 0.125 | schematic |
-| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.044 to 0.176 | | | | schematic |
-| RMS phase variation (deg) | 7 | 1.37 | 0.85 | 0.90 | 2.06 | schematic |
-| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 1.88 | 1.96 | 2.32 | 1.91 | schematic |
-| Worst S11 (dB) | -10 | -11.6 | -10.9 | -10.9 | -12.6 | schematic |
-| Worst S22 (dB) | -10 | -11.9 | -11.2 | -11.2 | -12.8 | schematic |
-| Input P1dB, 0000 (dBm) | +10 | >18 | >18 | >18 | >18 | schematic |
-| Input P1dB, 1111 (dBm) | +10 | >18 | >18 | >18 | >18 | schematic |
-| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0000 | 0.0002 | 0.0002 | schematic |
-| Static current, driver and core (uA) | 1 | 0.0069 | | | | schematic |
-| Worst code error over the serial bus (dB) | 0.375 | 0.081 | 0.162 | 0.136 | 0.143 | schematic |
+| RMS attenuation error (dB) | 0.5 | 0.125 | 0.128 | 0.178 | 0.174 | 0.199 |
+| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.176 | 0.061 to 0.254 | | | |
+| RMS phase variation (deg) | 7 | 2.06 | 3.83 | 3.21 | 3.21 | 4.44 |
+| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 2.32 | 2.26 | 2.31 | 2.73 | 2.37 |
+| Worst S11 (dB) | -10 | -10.9 | -11.22 | -10.88 | -10.95 | -11.75 |
+| Worst S22 (dB) | -10 | -11.2 | -11.10 | -10.80 | -10.76 | -11.48 |
+| Input P1dB, 0000 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
+| Input P1dB, 1111 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
+| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0001 | 0.0003 | 0.0002 | 0.0000 |
+| Static current, driver and core (uA) | 1 | 0.0069 | 0.0069 | | | |
+| Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.145 | 0.227 | 0.207 | 0.213 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The Verilog-A model, the converter's logic bench and flow, and the drawn core are not built yet. Their rows stand in signoff/pending, so the run ends SIGNOFF OPEN.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S22 -10.76 dB at ss_hot). The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
 
-## 3. Use
+The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit f9c73f9 ended SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
+
+The Verilog-A model, the converter's logic bench and flow, and the datasheet are not built yet. Their rows stand in signoff/pending, so the crustep run ends SIGNOFF OPEN. The same list holds one finding that the present sign-off can't see: the step resistors' contact heads, which neither the kit's model nor the capacitance-only extraction carries (doc/notes/poly_heads.md).
+
+## 3. Layout
+
+rf_core is 150.2 by 116.9 um (17,630 um2 with implants in the GDS). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
+
+![rf_core](doc/rf_core.png)
+
+doc/rf_core.png is made by scripts/layout_png.py from build/layout/rf_core.gds.
+
+| Cell | Size (um) | Switches (um) |
+|---|---|---|
+| cell_6db | 48.5 x 76.9 | series 2 x 255, shunt 2 x 165 |
+| cell_3db | 43.4 x 71.3 | series 240, shunt 210 and 135 |
+| cell_1p5db | 25.7 x 102.2 | series 210, shunt 85 and 75 |
+| cell_0p75db | 23.8 x 109.9 | series 165, shunt 45 and 45 |
+
+## 4. Use
 
 The following commands build and check the design from the repository root.
 
 | Command | Action |
 |---|---|
-| `make` | Netlists the xschem leaves, builds the converter's co-simulation library and prints the typical S-parameter results |
+| `make` | Netlists the xschem leaves, builds the converter's co-simulation library, draws the layouts, merges the extracted cells and prints the typical S-parameter results |
+| `make layout` | Runs the Magic scripts of the four cells and rf_core into build/layout |
+| `make merged` | Extracts each drawn cell with `signoff extract` and merges the fingers of its switches into build/merged |
 | `make test` | Runs the tcltest suite and `signoff run` on every configuration in signoff/ |
-| `make stress` | Prints the peak Vgs, Vbs and stack split of every off switch at +10 dBm, at tt and ff_hot |
+| `make stress` | Prints the peak Vgs, Vbs and stack split of every off switch at +10 dBm, at tt and ff_hot, on the schematic (its probes sit inside the cells, whose nets are renamed after extraction) |
+| `make crossings` | Runs the sparam, idle and settling benches at the crossing corners of benches/crossings.toml, outside CI |
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It judges every locked row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The other tools are xschem, ngspice with Verilator (for d_cosim), tclsh with tcllib, and the SKY130 PDK under PDK_ROOT. .ci/run installs the Debian packages and checks that the other tools are present.
+The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It judges every locked row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The other tools are xschem, Magic, ngspice with Verilator (for d_cosim), tclsh with tcllib, KLayout (for the layout picture) and the SKY130 PDK under PDK_ROOT. .ci/run installs the Debian packages and checks that the other tools are present.
 
-## 4. Control
+## 5. Control
 
 The converter shifts SDI in on the rising edge of SCLK, most significant bit first, and a rising edge on LE copies the word to the outputs. RST_N low selects state 0000. SDO is launched on the falling edge of SCLK, so a chained converter sampling on the rising edge has half a period of hold. SCLK runs up to 50 MHz. A bit at 1 asserts attenuation, as the following code table gives.
 
@@ -65,31 +87,35 @@ The converter shifts SDI in on the rising edge of SCLK, most significant bit fir
 | q[1] | cell_1p5db | 1.5 dB | sh[1] | se[1] |
 | q[0] | cell_0p75db | 0.75 dB | sh[0] | se[0] |
 
-## 5. Benches
+## 6. Benches
 
-Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt`, one bench after another on an otherwise idle 8-core machine.
+Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, keeping every capacitor. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
 
-| Bench | Content | Time at tt |
-|---|---|---|
-| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 9 s |
-| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 107 s |
-| function | Eight codes loaded through the co-simulated converter, 970 ns | 148 s |
-| settling | 0000 to 1111 and back through the converter, 602 ns | 91 s |
-| idle | Supply current from a transient, 0000 and 1111 | 2 s |
+The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt` on commit e937fe3, one bench after another on the extracted cells. The schematic times are from the same command on commit fe34d44, before the core was drawn.
 
-A whole sign-off run takes about 5 minutes on 8 cores, because the tool runs the corners and samples in parallel. The clean-clone run of .ci/run on commit fe34d44, with an empty HOME, took 266 s for the build and `make test` on 8 cores, against the 30-minute aim.
+| Bench | Content | Extracted | Schematic |
+|---|---|---|---|
+| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 24 s | 9 s |
+| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 243 s | 107 s |
+| function | Eight codes loaded through the co-simulated converter, 970 ns | 254 s | 148 s |
+| settling | 0000 to 1111 and back through the converter, 602 ns | 186 s | 91 s |
+| idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
+| core_sparam | rf_core alone between 50 ohm ports, 16 states (signoff/rf_core.toml) | | |
 
-## 6. Repository
+The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. CI_TIME_PLACEHOLDER
+
+## 7. Repository
 
 The repository is laid out as follows.
 
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells and the xschemrc that points at the PDK |
+| layout/ | Magic scripts of the cells and rf_core, and the extraction set-up of make merged |
 | spice/ | rf_core, crustep_rf, crustep, pads and the converter's co-simulation wrapper |
 | rtl/ | Converter, its d_cosim wrapper and the make fragment that builds the library |
 | benches/ | ngspice decks and their shared parts |
-| scripts/ | Tcl measurement procedures and figure scripts |
+| scripts/ | Tcl measurement procedures, figure scripts, the finger merge and the layout picture |
 | tests/ | tcltest files, their inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| signoff/ | Sign-off configurations (crustep, rf_core), the locked limits and the pending list |
+| doc/ | Design review table, design notes and the layout picture |

@@ -63,3 +63,7 @@ Each switch is taken as one row of 5 um fingers in a p-well of (5 + 1.5) um by (
 |---|---|---|---|---|---|
 | M1 | 55 x 5 um | 321.75 | 112.0 | 498.75 | 124.0 |
 | M2, M3 | 15 x 5 um | 87.75 | 40.0 | 156.75 | 52.0 |
+
+## 5. Drawn cell
+
+The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_0p75db.tcl prints and spice/crustep_rf.spice carries.

@@ -70,3 +70,7 @@ Each switch is taken as one row of 5 um fingers in a p-well of (5 + 1.5) um by (
 | M1 | 70 x 5 um | 409.5 | 139.0 | 627.0 | 151.0 |
 | M2 | 28 x 5 um | 163.8 | 63.4 | 267.9 | 75.4 |
 | M3 | 24 x 5 um | 140.4 | 56.2 | 233.7 | 68.2 |
+
+## 6. Drawn cell
+
+The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_1p5db.tcl prints and spice/crustep_rf.spice carries.

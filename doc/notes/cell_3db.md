@@ -39,3 +39,7 @@ The fingers are folded into rows inside one p-well, with the island 1.5 um large
 | M1 | 3 | 473.9 | 87.6 | 614.2 | 99.6 |
 | M2 | 3 | 421.2 | 82.2 | 553.5 | 94.2 |
 | M3 | 2 | 257.4 | 65.6 | 364.8 | 77.6 |
+
+## 4. Drawn cell
+
+The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_3db.tcl prints and spice/crustep_rf.spice carries.

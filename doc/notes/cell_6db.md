@@ -44,3 +44,7 @@ The fingers of each switch are folded into three rows inside one p-well (19.5 um
 |---|---|---|---|---|
 | M1, M2 | 491.4 | 89.4 | 634.5 | 101.4 |
 | M3, M4 | 315.9 | 71.4 | 432.0 | 83.4 |
+
+## 5. Drawn cell
+
+The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_6db.tcl prints and spice/crustep_rf.spice carries.
