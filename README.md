@@ -40,7 +40,7 @@ The RF core is drawn in Magic, and every transistor row is signed off on the ext
 | Static current, driver and core (uA) | 1 | 0.0069 | 0.0069 | | | |
 | Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.145 | 0.227 | 0.207 | 0.213 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S22 -10.76 dB at ss_hot). The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S22 -10.76 dB at ss_hot). `make stress` on commit 8f8b69b, on the schematic at the drawn sizes, gives a worst off-switch Vgs of 0.268 V and Vbs of 0.313 V at +10 dBm and tt, and every stack's top device takes 46.8 to 49.6% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
 
 The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit f9c73f9 ended SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
 
@@ -100,7 +100,7 @@ The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt
 | function | Eight codes loaded through the co-simulated converter, 970 ns | 254 s | 148 s |
 | settling | 0000 to 1111 and back through the converter, 602 ns | 186 s | 91 s |
 | idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
-| core_sparam | rf_core alone between 50 ohm ports, 16 states (signoff/rf_core.toml) | | |
+| core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 27 s | |
 
 The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. CI_TIME_PLACEHOLDER
 
