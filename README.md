@@ -44,7 +44,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacito
 
 The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit f9c73f9 ended SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
 
-The Verilog-A model, the converter's logic bench and flow, and the datasheet are not built yet. Their rows stand in signoff/pending, so the crustep run ends SIGNOFF OPEN. The same list holds one finding that the present sign-off can't see: the step resistors' contact heads, which neither the kit's model nor the capacitance-only extraction carries (doc/notes/poly_heads.md).
+The Verilog-A model, the converter's logic bench and flow, and the datasheet are not built yet. Their rows stand in signoff/pending, so the crustep run ends SIGNOFF OPEN. The same list holds two open findings. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them (doc/notes/poly_heads.md). At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
 
 ## 3. Layout
 
@@ -102,7 +102,7 @@ The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt
 | idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
 | core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 27 s | |
 
-The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. CI_TIME_PLACEHOLDER
+The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. The clean-clone run of .ci/run on commit eb94e7a, with an empty HOME, took 602 s in all on 8 cores (595 s for the build and `make test`, both sign-off runs included), against the 30-minute aim, and left the checkout clean.
 
 ## 7. Repository
 
