@@ -10,11 +10,7 @@ crustep core S-parameters of the sixteen states, 50 ohm at the core's edge
 .include $ROOT/spice/rf_core.spice
 .include $ROOT/spice/crustep_rf.spice
 
-.param code = 0
-.param b3 = {floor(code/8) - 2*floor(code/16)}
-.param b2 = {floor(code/4) - 2*floor(code/8)}
-.param b1 = {floor(code/2) - 2*floor(code/4)}
-.param b0 = {code - 2*floor(code/2)}
+.include $ROOT/benches/code_bits.spice
 
 .nodeset v(rfin)=0 v(n1)=0 v(n2)=0 v(n3)=0 v(rfout)=0
 

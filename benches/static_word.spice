@@ -7,11 +7,7 @@
 
 .include $ROOT/benches/nodeset.spice
 
-.param code = 0
-.param b3 = {floor(code/8) - 2*floor(code/16)}
-.param b2 = {floor(code/4) - 2*floor(code/8)}
-.param b1 = {floor(code/2) - 2*floor(code/4)}
-.param b0 = {code - 2*floor(code/2)}
+.include $ROOT/benches/code_bits.spice
 
 Vdd   vdd 0 {vdd}
 Vq3   q3  0 {vdd*b3}
