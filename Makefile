@@ -22,6 +22,9 @@ all: netlists cosim layout merged typical
 netlists: $(NETS)
 
 include rtl/cosim.mk
+include flow/flow.mk
+include model/model.mk
+include doc/doc.mk
 
 # xschem leaves
 # Parallel xschem runs exit 1 with no netlist when HOME has no .xschem, so the

@@ -1,0 +1,453 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst
+   crustep step attenuator datasheet
+   ---------------------------------------------------------------------------
+
+==========================================
+crustep 4-bit digital step attenuator
+==========================================
+
+1. Description
+==============
+
+crustep is a 4-bit digital step attenuator for the receive channel of an S-band beamformer core chip. It gives 0 to 11.25 dB in 0.75 dB steps from 2.7 to 3.5 GHz, on SKY130 at 1.62 to 1.98 V and -40 to 85 C, and draws no DC current in its RF path. Its main figure is the RMS attenuation error over all sixteen states, referred to the measured state 0000, untrimmed.
+
+The RF path is a cascade of four cells, each matched to 50 ohm in both of its states. The 6 dB and 3 dB cells are bridged T cells, and the 1.5 dB and 0.75 dB cells are switched T cells. A MIM capacitor across the shunt resistor of every cell compensates the phase of the attenuation state. Every switch is a floating-body nfet_01v8 in its own p-well over its own deep n-well island. Its gate, body and island are fed through res_xhigh_po resistors, so the junctions follow the RF swing and compression moves up. Every shunt arm is a stack of two switches. Every RF node sits at 0 V through 20 kohm, so the RF pins may be AC-coupled.
+
+The control word arrives on a serial bus. A serial-to-parallel converter (crustep_spi) holds it, and a driver of eight inverter pairs switches the gates between 0 V and VDD. SDO chains the bus on to a 5-bit phase shifter.
+
+2. Pins
+=======
+
+The pins of crustep are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - RFIN
+     - RF in
+     - 50 ohm input of the cascade, at 0 V DC
+   * - RFOUT
+     - RF out
+     - 50 ohm output of the cascade, at 0 V DC
+   * - SCLK
+     - Input
+     - Serial clock. SDI is sampled on its rising edge
+   * - SDI
+     - Input
+     - Serial data, most significant bit first
+   * - LE
+     - Input
+     - Load enable. A rising edge copies the shift register to the attenuator
+   * - RST_N
+     - Input
+     - Asynchronous reset, active low. Selects state 0000
+   * - SDO
+     - Output
+     - Serial data out for the next converter on the bus, launched on the falling edge of SCLK
+   * - VDD
+     - Supply
+     - 1.62 to 1.98 V, for the converter, the driver and the island bias
+   * - VSS
+     - Ground
+     - Ground of the RF path, the driver and the converter
+
+Inside, crustep_spi (rtl/crustep_spi.sv) drives q[3:0] and their complements q_n[3:0] into the analog macro crustep (spice/crustep.spice), whose ports are rfin, rfout, q[3:0], q_n[3:0], vdd and vss.
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold for the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Band
+     - 2.7 to 3.5 GHz
+   * - Source and load
+     - 50 ohm
+   * - SCLK
+     - Up to 50 MHz
+
+Every RF figure is taken pad to pad, with a lumped model of each RF pad (80 fF to ground, Q of 20 at 3.1 GHz) and access line (0.25 nH with 25 fF at each end, Q of 15 at 3.1 GHz) outside the core. These are planning values until measured ones exist.
+
+The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 C, high) and ff_hot (ff, 1.98 V, 85 C, low).
+
+4. Control
+==========
+
+4.1 Serial interface
+--------------------
+
+The converter shifts SDI in on the rising edge of SCLK, most significant bit first, so q[3] is sent first. A rising edge on LE copies the four bits to q and q_n, and the attenuation then settles through the gate, body and island resistors. RST_N low clears the shift register and the outputs together, which selects state 0000. SDO repeats the last stage of the shift register from a flop on the falling edge of SCLK, so a converter chained behind it, which samples on the rising edge, has half a period of hold. The phase shifter's converter will chain behind SDO on the same SCLK and LE.
+
+The timing of the bus is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Parameter
+     - Value
+   * - SCLK frequency
+     - 50 MHz at most
+   * - SDI sampled on
+     - Rising SCLK
+   * - Word loaded on
+     - Rising LE
+   * - SDO launched on
+     - Falling SCLK
+   * - Attenuation within 0.2 dB of its final value
+     - 100 ns after the rising LE
+
+4.2 Code table
+--------------
+
+A bit at 1 asserts the attenuation of its cell. q drives the shunt line (sh) and q_n the series line (se) of the same cell, as the following table gives. State N has a nominal attenuation of 0.75 N dB over state 0000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 12 18 18
+
+   * - Bit
+     - Cell
+     - Step
+     - Shunt line
+     - Series line
+   * - q[3]
+     - cell_6db
+     - 6 dB
+     - sh[3]
+     - se[3]
+   * - q[2]
+     - cell_3db
+     - 3 dB
+     - sh[2]
+     - se[2]
+   * - q[1]
+     - cell_1p5db
+     - 1.5 dB
+     - sh[1]
+     - se[1]
+   * - q[0]
+     - cell_0p75db
+     - 0.75 dB
+     - sh[0]
+     - se[0]
+
+5. Electrical characteristics
+=============================
+
+5.1 Runs
+--------
+
+Every figure below names its netlist and one of the runs in the following table. Extracted means that the four RF cells are simulated from their own Magic extraction with the fingers of every switch merged, with the island diodes at the drawn areas. The driver is not drawn, so it runs from its schematic in every extracted run, and the converter runs as RTL through d_cosim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 14 34
+
+   * - Run
+     - Command
+     - Commit
+     - Netlists
+   * - R1
+     - ``signoff run signoff/crustep.toml``
+     - f9c73f9
+     - Extracted cells, driver schematic, converter RTL
+   * - R2
+     - ``make plots``, which runs ``signoff sim signoff/crustep.toml sparam --corner C --samples 0`` at each corner
+     - 141082f
+     - Extracted cells, driver schematic
+   * - R3
+     - ``make compression``
+     - 141082f with the extended compression bench
+     - Extracted cells, driver schematic
+   * - R4
+     - ``make sweep``
+     - 141082f with the Verilog-A model
+     - Model, fitted to each extracted cell alone
+   * - R5
+     - ``make layout``
+     - 141082f
+     - Drawn layout
+
+5.2 Results
+-----------
+
+The results at every corner are given in the following table, with the specification's limit. Every row is held by the sign-off run at every corner unless a single corner is given. Run R2 reproduced the S-parameter rows of run R1 exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 9 8 8
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+     - Netlist
+     - Run
+   * - RMS attenuation error, 16 states, worst over 2.7 to 3.5 GHz
+     - 0.5
+     - 0.128
+     - 0.178
+     - 0.174
+     - 0.199
+     - dB
+     - Extracted
+     - R1
+   * - RMS attenuation error, 20 mismatch samples at tt, worst sample
+     - 0.5
+     - 0.254
+     -
+     -
+     -
+     - dB
+     - Extracted
+     - R1
+   * - RMS phase error, 16 states, worst over the band
+     - 7
+     - 3.83
+     - 3.21
+     - 3.21
+     - 4.44
+     - deg
+     - Extracted
+     - R1
+   * - Insertion loss, state 0000, 3.5 GHz
+     - 7
+     - 2.26
+     - 2.31
+     - 2.73
+     - 2.37
+     - dB
+     - Extracted
+     - R1
+   * - Worst S11, all states, band
+     - -10
+     - -11.22
+     - -10.88
+     - -10.95
+     - -11.75
+     - dB
+     - Extracted
+     - R1
+   * - Worst S22, all states, band
+     - -10
+     - -11.10
+     - -10.80
+     - -10.76
+     - -11.48
+     - dB
+     - Extracted
+     - R1
+   * - Input P1dB, 3.1 GHz, state 0000
+     - +10
+     - >+18
+     - >+18
+     - >+18
+     - >+18
+     - dBm
+     - Extracted
+     - R1
+   * - Input P1dB, 3.1 GHz, state 1111
+     - +10
+     - >+18
+     - >+18
+     - >+18
+     - >+18
+     - dBm
+     - Extracted
+     - R1
+   * - Attenuation error 100 ns after LE, worst transition
+     - 0.2
+     - 0.0001
+     - 0.0003
+     - 0.0002
+     - 0.0000
+     - dB
+     - Extracted
+     - R1
+   * - Worst step error of the codes loaded over the bus, 3.1 GHz
+     - 0.375
+     - 0.145
+     - 0.227
+     - 0.207
+     - 0.213
+     - dB
+     - Extracted
+     - R1
+   * - Static current of the driver and RF path, worst state
+     - 1
+     - 0.0069
+     -
+     -
+     -
+     - uA
+     - Extracted
+     - R1
+   * - Model against the cascade, 16 states, 3.1 GHz
+     - 0.2
+     - 0.0014
+     - 0.0014
+     - 0.0035
+     - 0.0030
+     - dB
+     - Model
+     - R4
+   * - RMS attenuation error of the model, band and -40 to 85 C
+     - 0.5
+     - 0.295
+     - 0.177
+     - 0.177
+     - 0.490
+     - dB
+     - Model
+     - R4
+
+The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.15 dB at most, so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.061 to 0.254 dB. The static current is held at tt only, as the specification states it.
+
+The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic.
+
+6. Typical performance
+======================
+
+The plots below come from run R2 on the extracted cells. Each was made by scripts/datasheet_plots.py from the sixteen Touchstone files of each corner.
+
+.. image:: attenuation.png
+   :width: 90%
+
+Attenuation of the sixteen states at tt (doc/attenuation.png, scripts/datasheet_plots.py, run R2, extracted).
+
+.. image:: errors.png
+   :width: 90%
+
+RMS attenuation and phase errors over the sixteen states against frequency at every corner (doc/errors.png, scripts/datasheet_plots.py, run R2, extracted).
+
+.. image:: match.png
+   :width: 90%
+
+Worst S11 and S22 over the sixteen states at every corner (doc/match.png, scripts/datasheet_plots.py, run R2, extracted).
+
+7. Compression
+==============
+
+Run R3 carries the stepped 3.1 GHz carrier past +18 dBm in 1 dB steps, in states 0000 and 1111 at tt and ff_hot, until the peak drain-source voltage of any switch passes its 1.8 V rating. ngspice models no breakdown, so no figure is given beyond that power. The results on the extracted cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt, 0000
+     - tt, 1111
+     - ff_hot, 0000
+     - ff_hot, 1111
+   * - Power at which a switch reaches 1.8 V (dBm)
+     - 20.9
+     - 24.7
+     - 21.3
+     - 25.4
+   * - Input P1dB (dBm)
+     - >20.9
+     - >24.7
+     - >21.3
+     - >25.4
+   * - Gain change at the last power below the rating (dB)
+     - -0.22
+     - +0.23
+     - -0.42
+     - +0.32
+   * - Off-switch junctions start to conduct (dBm)
+     - 16.4
+     - 18.6
+     - 14.0
+     - 16.8
+
+No state moves by 1 dB below the rating, so every P1dB is a bound set by the devices' rating. State 0000 compresses, and the top switch of the 6 dB shunt stack reaches 1.8 V first. State 1111 expands, because the off series stack of the 6 dB cell starts to conduct across its bridge, and its top switch reaches 1.8 V first. The junction onset is where the mean level of the p-well of an off switch has moved by 10 mV, which takes a DC current rectified by its junctions. The gates of the on switches carry the supply plus up to 0.2 V of carrier and are not counted in the rating. The definitions, the schematic comparison and the gate voltages are in the design notes on compression.
+
+.. image:: compression.png
+   :width: 90%
+
+Gain change from 0 dBm and the peak switch voltage against input power (doc/compression.png, scripts/datasheet_plots.py, run R3, extracted).
+
+8. Model
+========
+
+A Verilog-A model (model/crustep.va), compiled by OpenVAF, writes each cell as its branch equations. A bridged-T cell has its two arms, the bridge and the shunt resistor with its phase capacitor, and a switched-T cell its two series arms and the shunt resistor with its capacitor. The series switch is an on resistance or an off capacitance, with its drain and source junction capacitance to a body node that returns to ground through the body resistance. The shunt stack is an on resistance or an off capacitance, and each port carries its own capacitance. Every parameter is fitted at each corner to the extracted cell alone, in both states and at two temperatures, which set its first-order temperature coefficient. The model is compared with the transistor-level cascade at 3.1 GHz, and it carries the fine sweep from 2 to 4.5 GHz in 20 MHz steps and from -40 to 85 C in 5 C steps.
+
+The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Worst RMS attenuation error over the band (dB)
+     - 0.295
+     - 0.177
+     - 0.177
+     - 0.490
+   * - At temperature (C)
+     - -40
+     - -40
+     - -40
+     - -40
+
+The sweep runs at each corner's process and supply. Every corner reaches its worst at -40 C and 2.7 GHz, where Ron is least, and ff_hot is 0.010 dB inside the limit there. At tt the -40 C end lies outside the two fitted temperatures, and there the model reads 0.036 dB below the extracted cells (design notes on the model sweep).
+
+.. image:: model_sweep.png
+   :width: 90%
+
+Worst RMS attenuation error over the band against temperature at each corner's process and supply (doc/model_sweep.png, scripts/datasheet_plots.py from build/sweep/rms_vs_temp.csv, run R4, model).
+
+9. Layout
+=========
+
+The RF core (rf_core) is drawn in Magic. ``signoff run signoff/rf_core.toml`` on commit f9c73f9 found no DRC error in Magic's full rules or the kit's KLayout deck, and an LVS match in netgen. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 150.5 by 117.2 um over all layers (17,630 um2). The pads and the driver and converter are not drawn.
+
+.. image:: rf_core.png
+   :width: 90%
+
+Metal layers and deep n-well of rf_core (doc/rf_core.png, scripts/layout_png.py from build/layout/rf_core.gds, run R5, drawn layout).
+
+The drawn cells are listed in the following table, with the bounding box of each cell over all layers and the width of its switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Cell
+     - Size (um)
+     - Switches (um)
+   * - cell_6db
+     - 48.5 x 76.6
+     - Series 2 x 255, shunt 2 x 165
+   * - cell_3db
+     - 43.4 x 70.7
+     - Series 240, shunt 210 and 135
+   * - cell_1p5db
+     - 25.7 x 102.2
+     - Series 210, shunt 85 and 75
+   * - cell_0p75db
+     - 23.8 x 109.9
+     - Series 165, shunt 45 and 45

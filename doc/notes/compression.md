@@ -1,0 +1,67 @@
+<!--
+---------------------------------------------------------------------------
+compression.md
+Compression past +18 dBm up to the devices' rating
+---------------------------------------------------------------------------
+-->
+
+# Compression up to the devices' rating
+
+## 1. Method
+
+The locked compression rows sweep to +18 dBm, where the gain of both states has moved by 0.15 dB at most at every corner, so their P1dB is a bound. `make compression` carries the same stepped 3.1 GHz carrier on past +18 dBm with benches/compression_extended.sp, in states 0000 and 1111, at tt and ff_hot. The carrier steps through 0, 12, 14 and 16 dBm and then rises in 1 dB steps from +18 dBm, each step held for 50 ns. A state stops at the first step where the peak drain-source voltage of any of the thirteen switches passes 1.8 V. ngspice models no breakdown, so a figure beyond that power means nothing. scripts/compression_extended_figures.tcl reduces each step over its last 16 carrier periods, as the locked bench does.
+
+The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| Rating power | Input power at which the peak drain-source voltage of any switch, or the peak gate-to-drain or gate-to-source voltage of any off switch, first passes 1.8 V, interpolated in decibels between the two steps around it |
+| P1dB | Lowest input power at which the gain has moved 1 dB from its value at 0 dBm in either direction, given only below the rating power and otherwise given as a bound at the rating power |
+| Junction onset | Input power at which the mean level of the p-well or island of an off switch has moved by 10 mV from its value at 0 dBm, interpolated between steps as growing exponentially with power |
+
+The mean level of a p-well or island moves only when a DC current flows through its bias resistor. In an off switch that current is rectified by the junctions, so the onset marks where the drain or source junction starts to conduct into the body, or the body into its island. The peak forward bias of each junction is printed beside it.
+
+The gates of the on switches are excluded from the rating power. Each sits at the supply through its gate resistor and follows the channel at RF, so its gate-to-channel voltage is the supply plus a ripple. At ff_hot the supply itself is 1.98 V, above 1.8 V before any carrier is applied, and at tt it is exactly 1.8 V. This voltage is reported in section 3.
+
+## 2. Results on the extracted cells
+
+The figures below come from `make compression` on commit 141082f with the extended bench added. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 11 min 15 s together. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
+
+| Figure | tt, 0000 | tt, 1111 | ff_hot, 0000 | ff_hot, 1111 |
+|---|---|---|---|---|
+| Small-signal gain at 0 dBm, source EMF to load (dB) | -8.137 | -19.526 | -8.261 | -19.294 |
+| Rating power (dBm) | 20.94 | 24.66 | 21.27 | 25.43 |
+| Switch that reaches 1.8 V first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
+| Gain change at the last step below the rating (dB) | -0.221 at 20 dBm | +0.226 at 24 dBm | -0.419 at 21 dBm | +0.318 at 25 dBm |
+| P1dB (dBm) | above 20.9, limited by the rating | above 24.7, limited by the rating | above 21.3, limited by the rating | above 25.4, limited by the rating |
+| Junction onset (dBm) | 16.4 | 18.6 | 14.0 | 16.8 |
+| Switch whose p-well moves first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
+| Peak forward bias of its drain or source junction at the onset step (V) | 0.68 at 18 dBm | 0.65 at 19 dBm | 0.50 at 14 dBm | 0.55 at 18 dBm |
+
+No state reaches a 1 dB move before the rating. State 0000 compresses, and the top switch of the 6 dB cell's shunt stack (M3) limits it. State 1111 expands, as the design review foresaw, because the off series stack of the 6 dB cell starts to conduct across the bridge. Its top switch (M1) limits it. The junctions of these two switches start to conduct 4.6 to 8.6 dB below the rating power, from +14.0 dBm at ff_hot in state 0000. The p-well to island junctions never conduct, because the islands sit at the supply. The least reverse bias over both runs was 0.35 V (tt, 1111, +25 dBm).
+
+## 3. Gate voltage of the on switches
+
+The peak gate-to-channel voltage of the on switches, which section 1 leaves out of the rating power, is given in the following table (extracted cells, the same runs).
+
+| Corner, state | At 0 dBm (V) | At the last step (V) |
+|---|---|---|
+| tt, 0000 | 1.813 | 1.901 at 21 dBm |
+| tt, 1111 | 1.808 | 1.949 at 25 dBm |
+| ff_hot, 0000 | 1.994 | 2.087 at 22 dBm |
+| ff_hot, 1111 | 1.990 | 2.188 at 26 dBm |
+
+The carrier adds about 0.1 V in state 0000, and 0.14 to 0.2 V in state 1111, to the supply across the gate oxide of the on switches.
+
+## 4. Schematic at tt
+
+The same bench ran once on the schematic, `signoff sim signoff/crustep.toml compression_extended --corner tt --schematic`, on the same commit. State 1111 stopped at +25 dBm with a time step too small at the p-well of cell_6db/M1, so that run was void, and the figures below were taken from its files by the figure script. State 0000 ran to its end. State 1111 ends at +24 dBm, where the worst switch was at 1.54 V.
+
+| Figure | Schematic, 0000 | Schematic, 1111 | Extracted, 0000 | Extracted, 1111 |
+|---|---|---|---|---|
+| Small-signal gain at 0 dBm (dB) | -7.583 | -19.544 | -8.137 | -19.526 |
+| Rating power (dBm) | 21.14 | above 24 | 20.94 | 24.66 |
+| Gain change at 21 dBm (dB) | -0.393 | +0.044 | -0.312 | +0.067 |
+| Junction onset (dBm) | 17.1 | 20.2 | 16.4 | 18.6 |
+
+On the extracted cells the rating power of state 0000 is 0.2 dB lower, and the junction onsets are 0.8 dB (0000) and 1.6 dB (1111) lower. Their stacks split less evenly. The stress bench at +10 dBm and tt gives the top switch of the 6 dB series stack 53.5% of the swing on the extracted cells (`signoff sim signoff/crustep.toml stress --corner tt`, commit 141082f) against 47.5% on the schematic (`make stress`, commit 8f8b69b).

@@ -1,0 +1,41 @@
+<!--
+---------------------------------------------------------------------------
+sweep.md
+Model sweep over frequency and temperature
+---------------------------------------------------------------------------
+-->
+
+# Model sweep
+
+## 1. Sweep
+
+`make sweep` runs the model bench at each of the four corners, which fits the Verilog-A model to that corner's extracted cells at two temperatures, and then runs the fitted model between pads and lines from 2 to 4.5 GHz in 20 MHz steps and from -40 to 85 C in 5 C steps, at the corner's process and supply. At each temperature the RMS attenuation error is taken as the sparam bench defines it, referred to state 0000. The figures in this note come from the model alone. The sweep is outside CI, and its CSV files are written to build/sweep.
+
+| File | Columns |
+|---|---|
+| rms_vs_temp.csv | corner, temp_c, rms_atten_error_db (worst over 2.7 to 3.5 GHz) |
+| rms_vs_freq.csv | corner, temp_c, freq_ghz, rms_atten_error_db at that frequency |
+| band_edges.csv | corner, temp_c, RMS error at 2.7 and 3.5 GHz, the lowest and highest frequency of the range around 3.1 GHz within 0.5 dB, and a flag for each that is 1 where that range runs to the end of the sweep |
+
+## 2. Run
+
+The results below come from `make -f model/model.mk sweep MODEL_CONFIG=CONFIG` on commit 141082f, with the model files not yet committed, where CONFIG includes signoff/crustep.toml and adds the model bench entry given in model/README.md. Once model.mk is included by the Makefile and the entry is in signoff/crustep.toml, `make sweep` runs the same. The whole target took 128 s on one thread.
+
+## 3. Results
+
+The worst RMS attenuation error in the band, with the RMS error at the band's edges and outside it, is given in the following table for each corner. Each figure is the worst over the 26 temperatures, at the temperature given.
+
+| Corner | 2.7 to 3.5 GHz (dB) | 2.7 GHz (dB) | 3.5 GHz (dB) | 2.0 GHz (dB) | 4.5 GHz (dB) |
+|---|---|---|---|---|---|
+| tt | 0.295 at -40 C | 0.295 at -40 C | 0.190 at -40 C | 0.378 at -40 C | 0.237 at 85 C |
+| ss_cold | 0.177 at -40 C | 0.177 at -40 C | 0.170 at 85 C | 0.260 at -40 C | 0.280 at 85 C |
+| ss_hot | 0.177 at -40 C | 0.177 at -40 C | 0.170 at 85 C | 0.258 at -40 C | 0.280 at 85 C |
+| ff_hot | 0.490 at -40 C | 0.490 at -40 C | 0.387 at -40 C | 0.568 at -40 C | 0.334 at 85 C |
+
+No corner and no temperature misses the specification's 0.5 dB in 2.7 to 3.5 GHz. The margin at ff_hot is 0.010 dB at -40 C, where Ron is least, and it grows by about 0.025 dB for every 5 C of warming. Every worst case lies at an edge of the band, at 2.7 GHz when cold and at 3.5 GHz when hot.
+
+Outside the band, for information, the error passes 0.5 dB only at ff_hot and only below the band. The range around 3.1 GHz within 0.5 dB begins at 2.62 GHz at -40 C, at 2.40 GHz at -35 C and at 2.18 GHz at -30 C, and reaches 2 GHz at -25 C and above. Every other corner and temperature stays within 0.5 dB from 2 to 4.5 GHz.
+
+## 4. Accuracy
+
+At tt the model's second fit is at 85 C, so the -40 C end is extrapolated. There the sparam bench on the extracted cells gives 0.331 dB against the model's 0.295 dB, so the tt column reads 0.036 dB low at the cold end. At the fitted temperatures of every corner the model is within 0.004 dB of the extracted attenuator (model/README.md, section 5).
