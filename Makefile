@@ -82,12 +82,12 @@ benches/%_stimulus.spice: scripts/spi_stimulus.tcl
 typical: netlists cosim merged
 	signoff sim signoff/crustep.toml sparam --corner tt
 
-# Off-switch stress at +10 dBm, outside the locked rows. It probes nets
-# inside the cells, whose names change after extraction, so it runs on the
-# schematic.
-stress: netlists
+# Off-switch stress at +10 dBm, outside the locked rows. Its probes inside
+# the cells resolve on the extracted cells too, because the merged
+# extraction keeps the schematic's net names.
+stress: netlists cosim merged
 	@for corner in tt ff_hot; do \
-	    signoff sim signoff/crustep.toml stress --corner $$corner --schematic || exit 1; \
+	    signoff sim signoff/crustep.toml stress --corner $$corner || exit 1; \
 	    cat build/signoff/crustep.sim.stress/spec/stress/$$corner/post.log; \
 	done
 

@@ -56,7 +56,7 @@ The architecture was reviewed against the specification before any design work. 
      - SDO changed on the rising SCLK edge that the chained converter samples, so the hold margin was one clock-to-Q less the skew.
      - Medium
      - SDO is launched from a flop on the falling SCLK edge.
-     - The converter's RTL carries the fix (built). The chained logic bench and the flow's sdo constraints are pending.
+     - The logic bench, whose two converters are chained through SDO and whose monitor fails the run if SDO moves while SCLK is high or within half a period before a rising edge. The flow's output delays on sdo (5 ns for setup, -2 ns for hold against rising SCLK), held by rows flow_setup_slack and flow_hold_slack.
    * - DR8
      - A compression sweep of 35 powers in separate runs was about three times the function bench and broke the CI target.
      - Medium
@@ -96,7 +96,7 @@ A second reading of the architecture and the specification raised the cases belo
 3. Third review
 ===============
 
-The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R7 are its findings. R9 to R12 were found while the core was drawn, extracted and run at the crossings. Each row names the run or test that covers it.
+The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R8 are its findings. R9 to R12 were found while the core was drawn, extracted and run at the crossings. Each row names the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - A model fitted to the flat core would only check its own fit.
      - High
      - signoff/crustep.toml lists the four drawn cells and keeps rf_core as SPICE above them. signoff/rf_core.toml lists rf_core alone for DRC, LVS and its own row.
-     - signoff/rf_core.toml (row core_rms_atten_error and the fault missing_dnw). The model rows stay pending until the model is built.
+     - signoff/rf_core.toml (row core_rms_atten_error and the fault missing_dnw). Rows model_agreement and model_rms_atten_error, whose bench fits the model to each extracted cell alone and compares it with the extracted core.
    * - R7
      - Probes of inner nets of a drawn cell change name after extraction.
      - Medium

@@ -23,8 +23,8 @@ foreach name {rms_atten_error_db rms_phase_error_deg il_ref_3g5_db s11_max_db s2
 }
 
 # Worst points and step errors, for the datasheet
-puts [format "worst attenuation error at %.3f GHz, worst phase at %.3f GHz" \
+puts [format "worst frequencies: attenuation %.3f GHz, phase %.3f GHz" \
         [expr {[dict get $figures rms_atten_error_freq] / 1e9}] \
         [expr {[dict get $figures rms_phase_error_freq] / 1e9}]]
 set errors [lmap error [dict get $figures step_error_db] {format %+.3f $error}]
-puts "step errors (dB) at [format %.3f [expr {[dict get $figures step_error_freq] / 1e9}]] GHz, codes 0 to 15: $errors"
+puts "deviation from the ideal steps (dB) at [format %.3f [expr {[dict get $figures step_error_freq] / 1e9}]] GHz, codes 0 to 15: $errors"

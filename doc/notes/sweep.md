@@ -19,7 +19,7 @@ Model sweep over frequency and temperature
 
 ## 2. Run
 
-The results below come from `make -f model/model.mk sweep MODEL_CONFIG=CONFIG` on commit 141082f, with the model files not yet committed, where CONFIG includes signoff/crustep.toml and adds the model bench entry given in model/README.md. Once model.mk is included by the Makefile and the entry is in signoff/crustep.toml, `make sweep` runs the same. The whole target took 128 s on one thread.
+The results below come from `make sweep` on commit 0812a01. The whole target took 153 s, each simulation on one thread.
 
 ## 3. Results
 
@@ -27,7 +27,7 @@ The worst RMS attenuation error in the band, with the RMS error at the band's ed
 
 | Corner | 2.7 to 3.5 GHz (dB) | 2.7 GHz (dB) | 3.5 GHz (dB) | 2.0 GHz (dB) | 4.5 GHz (dB) |
 |---|---|---|---|---|---|
-| tt | 0.295 at -40 C | 0.295 at -40 C | 0.190 at -40 C | 0.378 at -40 C | 0.237 at 85 C |
+| tt | 0.331 at -40 C | 0.331 at -40 C | 0.227 at -40 C | 0.412 at -40 C | 0.271 at 85 C |
 | ss_cold | 0.177 at -40 C | 0.177 at -40 C | 0.170 at 85 C | 0.260 at -40 C | 0.280 at 85 C |
 | ss_hot | 0.177 at -40 C | 0.177 at -40 C | 0.170 at 85 C | 0.258 at -40 C | 0.280 at 85 C |
 | ff_hot | 0.490 at -40 C | 0.490 at -40 C | 0.387 at -40 C | 0.568 at -40 C | 0.334 at 85 C |
@@ -38,4 +38,4 @@ Outside the band, for information, the error passes 0.5 dB only at ff_hot and on
 
 ## 4. Accuracy
 
-At tt the model's second fit is at 85 C, so the -40 C end is extrapolated. There the sparam bench on the extracted cells gives 0.331 dB against the model's 0.295 dB, so the tt column reads 0.036 dB low at the cold end. At the fitted temperatures of every corner the model is within 0.004 dB of the extracted attenuator (model/README.md, section 5).
+Each corner's second fit is at -40 C (at 85 C for ss_cold), where the error peaks. At tt the 85 C end is therefore extrapolated, and there the model reads 0.140 dB against 0.111 dB from the sparam bench on the extracted cells, 0.029 dB high. At the fitted temperatures of every corner the model is within 0.004 dB of the extracted attenuator (model/README.md, section 5).
