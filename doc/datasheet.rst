@@ -109,8 +109,16 @@ The timing of the bus is given in the following table.
      - Rising LE
    * - SDO launched on
      - Falling SCLK
+   * - SDI and RST_N change
+     - 0.5 to 5 ns after falling SCLK
+   * - LE rises
+     - From 2 ns after a rising SCLK edge to 2 ns before the next
+   * - SDO at the next converter
+     - Valid 5 ns before rising SCLK, held 2 ns after it
    * - Attenuation within 0.2 dB of its final value
      - 100 ns after the rising LE
+
+The bus figures other than the last are the constraints under which the converter is timed by its flow (section 5.3). RST_N is asynchronous. Its recovery is timed, but its removal is not, so it must never be released while LE rises.
 
 4.2 Code table
 --------------
@@ -164,25 +172,27 @@ Every figure below names its netlist and one of the runs in the following table.
      - Commit
      - Netlists
    * - R1
-     - ``signoff run signoff/crustep.toml``
-     - f9c73f9
+     - ``signoff run signoff/crustep.toml``, SIGNOFF PASS
+     - 0812a01
      - Extracted cells, driver schematic, converter RTL
    * - R2
      - ``make plots``, which runs ``signoff sim signoff/crustep.toml sparam --corner C --samples 0`` at each corner
-     - 141082f
+     - ffe61a4
      - Extracted cells, driver schematic
    * - R3
      - ``make compression``
-     - 141082f with the extended compression bench
+     - ffe61a4
      - Extracted cells, driver schematic
    * - R4
      - ``make sweep``
-     - 141082f with the Verilog-A model
+     - 0812a01
      - Model, fitted to each extracted cell alone
    * - R5
-     - ``make layout``
-     - 141082f
-     - Drawn layout
+     - ``signoff run signoff/rf_core.toml``, SIGNOFF PASS
+     - ffe61a4
+     - Drawn layout of rf_core
+
+The cells have not changed since commit f9c73f9, so every transistor figure of run R1 equals that of the earlier sign-off run on that commit.
 
 5.2 Results
 -----------
@@ -301,7 +311,7 @@ The results at every corner are given in the following table, with the specifica
      - uA
      - Extracted
      - R1
-   * - Model against the cascade, 16 states, 3.1 GHz
+   * - Model against the extracted core, 16 states, 3.1 GHz
      - 0.2
      - 0.0014
      - 0.0014
@@ -309,20 +319,52 @@ The results at every corner are given in the following table, with the specifica
      - 0.0030
      - dB
      - Model
-     - R4
+     - R1
    * - RMS attenuation error of the model, band and -40 to 85 C
      - 0.5
-     - 0.295
+     - 0.331
      - 0.177
      - 0.177
      - 0.490
      - dB
      - Model
-     - R4
+     - R1
 
 The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.15 dB at most, so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.061 to 0.254 dB. The static current is held at tt only, as the specification states it.
 
-The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic.
+The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic. The model's RMS error at ff_hot has its worst at -40 C, which that corner's process and supply reach only outside the locked corners, and it is 0.010 dB inside the limit there.
+
+Two findings of the design review stay open and are not covered by these figures. The contact heads of the step resistors are carried by neither the PDK's model nor the capacitance-only extraction, so a silicon step can be larger than simulated. At ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error of the extracted cells is 0.572 dB.
+
+5.3 Converter
+-------------
+
+The converter is judged by its RTL testbench, an Icarus reset test and the OpenROAD flow on sky130_fd_sc_hd, which no RF corner bears on. Its results from run R1 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 25
+
+   * - Parameter
+     - Limit
+     - Result
+   * - Failed checks of the testbench, two converters chained through SDO
+     - 0
+     - 0 of 19,825
+   * - Unknown outputs after RST_N, Icarus
+     - 0
+     - 0
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast libraries, 5% derate (ns)
+     - 0 or more
+     - 0.771 (slow)
+   * - Worst hold slack, slow and fast libraries, 5% derate (ns)
+     - 0 or more
+     - 0.115 (fast)
+
+The slow library is sky130_fd_sc_hd__ss_n40C_1v60 and the fast one sky130_fd_sc_hd__ff_n40C_1v95, the fastest the PDK provides, so hold at 1.98 V is not covered exactly. The converter occupies a 60 by 60 um die of its own in the flow.
 
 6. Typical performance
 ======================
@@ -391,7 +433,7 @@ Gain change from 0 dBm and the peak switch voltage against input power (doc/comp
 
 A Verilog-A model (model/crustep.va), compiled by OpenVAF, writes each cell as its branch equations. A bridged-T cell has its two arms, the bridge and the shunt resistor with its phase capacitor, and a switched-T cell its two series arms and the shunt resistor with its capacitor. The series switch is an on resistance or an off capacitance, with its drain and source junction capacitance to a body node that returns to ground through the body resistance. The shunt stack is an on resistance or an off capacitance, and each port carries its own capacitance. Every parameter is fitted at each corner to the extracted cell alone, in both states and at two temperatures, which set its first-order temperature coefficient. The model is compared with the transistor-level cascade at 3.1 GHz, and it carries the fine sweep from 2 to 4.5 GHz in 20 MHz steps and from -40 to 85 C in 5 C steps.
 
-The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz is given in the following table.
+The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz (run R4, model) is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +445,7 @@ The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz is given in the
      - ss_hot
      - ff_hot
    * - Worst RMS attenuation error over the band (dB)
-     - 0.295
+     - 0.331
      - 0.177
      - 0.177
      - 0.490
@@ -413,7 +455,7 @@ The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz is given in the
      - -40
      - -40
 
-The sweep runs at each corner's process and supply. Every corner reaches its worst at -40 C and 2.7 GHz, where Ron is least, and ff_hot is 0.010 dB inside the limit there. At tt the -40 C end lies outside the two fitted temperatures, and there the model reads 0.036 dB below the extracted cells (design notes on the model sweep).
+The sweep runs at each corner's process and supply. Every corner reaches its worst at -40 C and 2.7 GHz, where Ron is least, and ff_hot is 0.010 dB inside the limit there. Each corner is fitted at its own temperature and at -40 C (ss_cold at 85 C), so the worst case is fitted. At tt the 85 C end is extrapolated, and there the model reads 0.029 dB above the extracted cells (design notes on the model sweep).
 
 .. image:: model_sweep.png
    :width: 90%

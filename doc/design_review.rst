@@ -96,7 +96,7 @@ A second reading of the architecture and the specification raised the cases belo
 3. Third review
 ===============
 
-The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R8 are its findings. R9 to R12 were found while the core was drawn, extracted and run at the crossings. Each row names the run or test that covers it.
+The third review read the netlists and the sixteen Touchstone files of the first sign-off run, and the plan for drawing the core. R1 to R8 are its findings. R9 to R12 were found while the core was drawn, extracted and run at the crossings, and R13 while the compression was carried to the devices' rating. Each row names the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,13 @@ The third review read the netlists and the sixteen Touchstone files of the first
    * - R7
      - Probes of inner nets of a drawn cell change name after extraction.
      - Medium
-     - make stress runs on the schematic. n1 to n3 are ports of rf_core, labelled in its layout. The nodes that the benches nodeset inside the cells keep their schematic names in the extraction.
+     - n1 to n3 are ports of rf_core, labelled in its layout. The merged extraction keeps the schematic's net names inside the cells, so the nodesets and the probes of the stress and extended compression benches resolve on the extracted cells, and make stress runs there.
      - make stress, and every bench on the extracted cells.
+   * - R8
+     - Extending the compression sweep until the gain moves 1 dB would pass +22 dBm, where an off switch sees more than its 1.8 V rating and ngspice's figure means nothing.
+     - Medium
+     - make compression carries the stepped carrier past +18 dBm in 1 dB steps at tt and ff_hot, in states 0000 and 1111, and stops where the peak drain-source voltage of any switch, or the gate voltage of an off switch, passes 1.8 V. No state moved 1 dB below that power, so P1dB is given as above 20.9 dBm (0000) and above 24.7 dBm (1111) at tt, and above 21.3 and 25.4 dBm at ff_hot, limited by the rating. The off switches' junctions start to conduct from +14.0 dBm (ff_hot, 0000).
+     - make compression on commit ffe61a4, extracted cells. doc/notes/compression.md and the datasheet's compression section.
    * - R9
      - Magic extracts both island junctions as linear capacitance, which the plan said it did not, so the extracted cells count them twice beside the diodes of crustep_rf.
      - Medium
@@ -162,4 +167,9 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - High
      - None yet. A centring can't cover the span, and wider switches give back the match. The steps must be made independent of Ron, which changes the architecture.
      - make crossings, doc/notes/crossings.md. Pending as crossing_ff_cold.
+   * - R13
+     - On the extracted cells the top switch of a stack takes up to 53.9% of the swing at +10 dBm (the 0.75 dB shunt stack at ff_hot, and 53.5% in the 6 dB series stack at tt), against the plan's 52%, because the drawn cells add unequal capacitance at the stack's nodes. The schematic gave 49.6% at worst.
+     - Low
+     - Kept. The 52% target was set so that P1dB holds +12 dBm at ff_hot. On the extracted cells the worst off-switch Vgs at +10 dBm is 0.274 V, the junctions start to conduct at +14.0 dBm at the earliest, and the devices' rating, not compression, ends the sweep above +20.9 dBm.
+     - make stress on commit ffe61a4 (extracted cells), make compression. doc/notes/compression.md.
 

@@ -24,7 +24,7 @@ SCLK SDI LE RST_N ─► crustep_spi (SV) ─► q[3:0], q_n[3:0] ─► driver 
 
 ## 2. Results
 
-The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The extracted figures below come from `signoff run signoff/crustep.toml` on commit f9c73f9 (2026-12-20, 597 s on 8 cores). In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the run as schematic for that reason. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
+The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The datasheet (doc/datasheet.rst) gives the full results, the code table and the plots. The figures below come from `signoff run signoff/crustep.toml` on commit 0812a01 (2026-12-20, 579 s on 8 cores), which ended SIGNOFF PASS with every planted fault caught. In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the transistor rows as schematic for that reason. The cells have not changed since commit f9c73f9, and every transistor figure equals that run's. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
 
 | Row | Limit | Schematic, worst corner | Extracted tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -39,16 +39,20 @@ The RF core is drawn in Magic, and every transistor row is signed off on the ext
 | Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0001 | 0.0003 | 0.0002 | 0.0000 |
 | Static current, driver and core (uA) | 1 | 0.0069 | 0.0069 | | | |
 | Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.145 | 0.227 | 0.207 | 0.213 |
+| Model against the extracted core, 3.1 GHz (dB) | 0.2 | | 0.0014 | 0.0014 | 0.0035 | 0.0030 |
+| Model RMS attenuation error, -40 to 85 C (dB) | 0.5 | | 0.331 | 0.177 | 0.177 | 0.490 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S22 -10.76 dB at ss_hot). `make stress` on commit 8f8b69b, on the schematic at the drawn sizes, gives a worst off-switch Vgs of 0.268 V and Vbs of 0.313 V at +10 dBm and tt, and every stack's top device takes 46.8 to 49.6% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
+The model rows come from the Verilog-A model (model/crustep.va), fitted at each corner to each extracted cell alone and compared with the extracted core's cascade (model/README.md). The converter's rows have no corner: its self-checking bench made 19,825 checks with no failure, the Icarus reset test left no unknown output, and the OpenROAD flow on sky130_fd_sc_hd routed it with no violation, with a worst setup slack of 0.771 ns and hold slack of 0.115 ns over the slow and fast libraries with a 5% derate (doc/notes/logic.md, doc/notes/flow.md).
 
-The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit f9c73f9 ended SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margins are the match (S22 -10.76 dB at ss_hot) and the model's RMS error at ff_hot, whose worst lies at -40 C (0.490 dB). `make stress` on commit ffe61a4, on the extracted cells, gives a worst off-switch Vgs of 0.274 V and Vbs of 0.330 V at +10 dBm, and the top device of a stack takes 48.2 to 53.9% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
 
-The Verilog-A model, the converter's logic bench and flow, and the datasheet are not built yet. Their rows stand in signoff/pending, so the crustep run ends SIGNOFF OPEN. The same list holds two open findings. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them (doc/notes/poly_heads.md). At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
+The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit ffe61a4 ended SIGNOFF PASS in 41 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
+
+Two design findings stay open in signoff/pending, outside the locked rows. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them, and with heads of the size that Magic's resistance extraction gives the steps would be far too large (doc/notes/poly_heads.md). At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
 
 ## 3. Layout
 
-rf_core is 150.2 by 116.9 um (17,630 um2 with implants in the GDS). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
+rf_core is 150.5 by 117.2 um over all layers (17,630 um2). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
 
 ![rf_core](doc/rf_core.png)
 
@@ -71,10 +75,16 @@ The following commands build and check the design from the repository root.
 | `make layout` | Runs the Magic scripts of the four cells and rf_core into build/layout |
 | `make merged` | Extracts each drawn cell with `signoff extract` and merges the fingers of its switches into build/merged |
 | `make test` | Runs the tcltest suite and `signoff run` on every configuration in signoff/ |
-| `make stress` | Prints the peak Vgs, Vbs and stack split of every off switch at +10 dBm, at tt and ff_hot, on the schematic (its probes sit inside the cells, whose nets are renamed after extraction) |
+| `make stress` | Prints the peak Vgs, Vbs and stack split of every off switch at +10 dBm, at tt and ff_hot, on the extracted cells |
 | `make crossings` | Runs the sparam, idle and settling benches at the crossing corners of benches/crossings.toml, outside CI |
+| `make model` | Compiles model/crustep.va with OpenVAF into build/model (the model bench compiles its own copy) |
+| `make sweep` | Fits the model at every corner and sweeps it over 2 to 4.5 GHz and -40 to 85 C, outside CI (doc/notes/sweep.md) |
+| `make compression` | Carries the compression transient past +18 dBm up to the switches' 1.8 V rating at tt and ff_hot, outside CI (doc/notes/compression.md) |
+| `make plots` | Makes the datasheet's plots from fresh runs, after make compression and make sweep |
+| `make logic` | Runs the converter's self-checking bench and reset test into build/logic |
+| `make flow` | Takes the converter through the OpenROAD flow into build/flow |
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It judges every locked row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The other tools are xschem, Magic, ngspice with Verilator (for d_cosim), tclsh with tcllib, KLayout (for the layout picture) and the SKY130 PDK under PDK_ROOT. .ci/run installs the Debian packages and checks that the other tools are present.
+The project needs the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. It judges every locked row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The other tools are xschem, Magic, ngspice with Verilator (for d_cosim), OpenVAF, Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME with Yosys and OpenROAD, tclsh with tcllib, KLayout (for the layout picture), python3 with scikit-rf 2.2.0 (for the cross-check of the sparam bench) and the SKY130 PDK under PDK_ROOT. The plots also need matplotlib 3.11.2, which CI does not install. .ci/run installs the Debian packages and scikit-rf, and checks that the other tools are present.
 
 ## 5. Control
 
@@ -89,7 +99,7 @@ The converter shifts SDI in on the rising edge of SCLK, most significant bit fir
 
 ## 6. Benches
 
-Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, keeping every capacitor. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
+Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. The model, logic and flow benches are commands (model/model_bench.tcl, rtl/tb_logic.tcl, flow/run.tcl), and scripts/sparam_crosscheck.py recomputes the sparam bench's RMS errors from the same Touchstone files with scikit-rf and fails the run when they differ from the Tcl figures by more than 0.001. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, keeping every capacitor. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
 
 The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt` on commit e937fe3, one bench after another on the extracted cells. The schematic times are from the same command on commit fe34d44, before the core was drawn.
 
@@ -101,6 +111,9 @@ The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt
 | settling | 0000 to 1111 and back through the converter, 602 ns | 186 s | 91 s |
 | idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
 | core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 27 s | |
+| model | Each cell alone in both states at two temperatures, the fit, the model against the core, and the model's sweep (commit 0812a01) | 25 s | |
+| logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
+| flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
 The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. The clean-clone run of .ci/run on commit eb94e7a, with an empty HOME, took 602 s in all on 8 cores (595 s for the build and `make test`, both sign-off runs included), against the 30-minute aim, and left the checkout clean.
 
@@ -113,9 +126,11 @@ The repository is laid out as follows.
 | xschem/ | Leaf cells and the xschemrc that points at the PDK |
 | layout/ | Magic scripts of the cells and rf_core, and the extraction set-up of make merged |
 | spice/ | rf_core, crustep_rf, crustep, pads and the converter's co-simulation wrapper |
-| rtl/ | Converter, its d_cosim wrapper and the make fragment that builds the library |
+| rtl/ | Converter, its d_cosim wrapper, the make fragment that builds the library, the converter's testbench and reset test |
+| model/ | Verilog-A model, its fit and bench, and its sweep |
+| flow/ | OpenROAD flow of the converter, its constraints and final timing |
 | benches/ | ngspice decks and their shared parts |
-| scripts/ | Tcl measurement procedures, figure scripts, the finger merge and the layout picture |
+| scripts/ | Tcl measurement procedures, figure scripts, the finger merge, the scikit-rf cross-check and the plot scripts |
 | tests/ | tcltest files, their inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | Sign-off configurations (crustep, rf_core), the locked limits and the pending list |
-| doc/ | Design review table, design notes and the layout picture |
+| doc/ | Datasheet and its plots, design review table and design notes |

@@ -25,7 +25,7 @@ The gates of the on switches are excluded from the rating power. Each sits at th
 
 ## 2. Results on the extracted cells
 
-The figures below come from `make compression` on commit 141082f with the extended bench added. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 11 min 15 s together. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
+The figures below come from `make compression` on commit ffe61a4. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 9 min 45 s together. An earlier run of the same bench before it was committed (on commit 141082f) gave the same figures. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
 
 | Figure | tt, 0000 | tt, 1111 | ff_hot, 0000 | ff_hot, 1111 |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ The carrier adds about 0.1 V in state 0000, and 0.14 to 0.2 V in state 1111, to 
 
 ## 4. Schematic at tt
 
-The same bench ran once on the schematic, `signoff sim signoff/crustep.toml compression_extended --corner tt --schematic`, on the same commit. State 1111 stopped at +25 dBm with a time step too small at the p-well of cell_6db/M1, so that run was void, and the figures below were taken from its files by the figure script. State 0000 ran to its end. State 1111 ends at +24 dBm, where the worst switch was at 1.54 V.
+The same bench ran once on the schematic, `signoff sim signoff/crustep.toml compression_extended --corner tt --schematic`, on commit 141082f with the bench not yet committed. State 1111 stopped at +25 dBm with a time step too small at the p-well of cell_6db/M1, so that run was void, and the figures below were taken from its files by the figure script. State 0000 ran to its end. State 1111 ends at +24 dBm, where the worst switch was at 1.54 V.
 
 | Figure | Schematic, 0000 | Schematic, 1111 | Extracted, 0000 | Extracted, 1111 |
 |---|---|---|---|---|
@@ -64,4 +64,4 @@ The same bench ran once on the schematic, `signoff sim signoff/crustep.toml comp
 | Gain change at 21 dBm (dB) | -0.393 | +0.044 | -0.312 | +0.067 |
 | Junction onset (dBm) | 17.1 | 20.2 | 16.4 | 18.6 |
 
-On the extracted cells the rating power of state 0000 is 0.2 dB lower, and the junction onsets are 0.8 dB (0000) and 1.6 dB (1111) lower. Their stacks split less evenly. The stress bench at +10 dBm and tt gives the top switch of the 6 dB series stack 53.5% of the swing on the extracted cells (`signoff sim signoff/crustep.toml stress --corner tt`, commit 141082f) against 47.5% on the schematic (`make stress`, commit 8f8b69b).
+On the extracted cells the rating power of state 0000 is 0.2 dB lower, and the junction onsets are 0.8 dB (0000) and 1.6 dB (1111) lower. Their stacks split less evenly. The stress bench at +10 dBm and tt gives the top switch of the 6 dB series stack 53.5% of the swing on the extracted cells (`make stress`, commit ffe61a4) against 47.5% on the schematic (`make stress` on commit 8f8b69b, when it ran on the schematic).
