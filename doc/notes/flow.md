@@ -64,7 +64,7 @@ The router's count is taken from its metric detailedroute__route__drc_errors and
 
 ## 5. Results
 
-The figures below were printed by `signoff sim build/logicwork/logicwork.toml flow --corner tt`, a scratch configuration that includes signoff/crustep.toml and adds the flow bench, in 121 s on two cores (74 s of it in the flow).
+The figures below were printed by `signoff sim signoff/crustep.toml flow --corner tt` on commit ffe61a4, in 107 s on two cores, and equal those of the sign-off run on commit 0812a01.
 
 | Figure | slow | fast | Worst | Limit |
 |---|---|---|---|---|

@@ -52,7 +52,7 @@ The reset test holds three converters whose inputs and state start unknown (x). 
 
 ## 4. Results
 
-The figures below were printed by `signoff sim build/logicwork/logicwork.toml logic --corner tt`, a scratch configuration that includes signoff/crustep.toml and adds the logic bench, in 1.6 s.
+The figures below were printed by `signoff sim signoff/crustep.toml logic --corner tt` on commit ffe61a4, in 1.1 s, and equal those of the sign-off run on commit 0812a01.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -60,7 +60,7 @@ The figures below were printed by `signoff sim build/logicwork/logicwork.toml lo
 | failures | 0 | 0 |
 | reset_unknowns | 0 | 0 |
 
-The planted fault tests/faults/reversed_shift.patch (shift LSB first, SDO from bit 0) was applied to a copy of the project outside the checkout, where the same command gave 12309 failures and missed the specification's logic_bench row. A log of that run is kept as the test case tests/cases/logic_lsb_first.txt. Other slips were applied the same way to a scratch copy of the converter, with the results given in the following table.
+The planted fault tests/faults/reversed_shift.patch (shift LSB first, SDO from bit 0) was applied to a copy of the project outside the checkout, where the same bench gave 12309 failures and missed the specification's logic_bench row. The sign-off run on commit 0812a01 caught it with the same count. A log of that run is kept as the test case tests/cases/logic_lsb_first.txt. Other slips were applied the same way to a scratch copy of the converter, with the results given in the following table.
 
 | Slip | failures | reset_unknowns |
 |---|---|---|
