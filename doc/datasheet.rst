@@ -465,12 +465,12 @@ Worst RMS attenuation error over the band against temperature at each corner's p
 9. Layout
 =========
 
-The RF core (rf_core) is drawn in Magic. ``signoff run signoff/rf_core.toml`` on commit f9c73f9 found no DRC error in Magic's full rules or the kit's KLayout deck, and an LVS match in netgen. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 150.5 by 117.2 um over all layers (17,630 um2). The pads and the driver and converter are not drawn.
+The RF core (rf_core) is drawn in Magic. Run R5 found no DRC error in Magic's full rules or the PDK's KLayout deck, and an LVS match in netgen of 92 devices and 41 ports, and its own row, the RMS attenuation error of the core alone between 50 ohm ports, held at every corner. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 150.5 by 117.2 um over all layers (17,630 um2). The pads and the driver and converter are not drawn.
 
 .. image:: rf_core.png
    :width: 90%
 
-Metal layers and deep n-well of rf_core (doc/rf_core.png, scripts/layout_png.py from build/layout/rf_core.gds, run R5, drawn layout).
+Metal layers and deep n-well of rf_core (doc/rf_core.png, made by scripts/layout_png.py from build/layout/rf_core.gds of commit ffe61a4 through make plots, drawn layout).
 
 The drawn cells are listed in the following table, with the bounding box of each cell over all layers and the width of its switches.
 
