@@ -115,7 +115,7 @@ The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt
 | logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
 | flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
-The whole sign-off run of signoff/crustep.toml took 597 s on 8 cores on commit f9c73f9, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 68 s. The clean-clone run of .ci/run on commit eb94e7a, with an empty HOME, took 602 s in all on 8 cores (595 s for the build and `make test`, both sign-off runs included), against the 30-minute aim, and left the checkout clean.
+The whole sign-off run of signoff/crustep.toml took 579 s on 8 cores on commit 0812a01, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 41 s on commit ffe61a4. The clean-clone run of .ci/run on commit 8d83532, with an empty HOME, took 611 s in all on 8 cores (604 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
 
 ## 7. Repository
 
