@@ -40,6 +40,6 @@ Every block works at every crossing. One row is missed: the RMS attenuation erro
 | 0001 | -0.029 | +0.135 | +0.108 |
 | 1111 | -0.584 | +0.750 | +0.914 |
 
-Code 1111 spans 1.5 dB across the crossings against 0.44 dB across the locked corners. The series switches were cut to 0.6 times their width for the match (doc/notes/match.md), so their Ron, and its spread from ss at 85 C to ff at -40 C, grew by the inverse. No centring can bring a 1.5 dB span inside the function row's 0.375 dB, and wider switches give back the match that the locked S11 and S22 rows need. The miss is listed in signoff/pending as crossing_ff_cold with its figure. Mending it needs a change that makes the steps independent of Ron, which is an architecture change.
+Code 1111 spans 1.5 dB across the crossings against 0.44 dB across the locked corners. The series switches were cut to 0.6 times their width for the match (doc/notes/match.md), so their Ron, and its spread from ss at 85 C to ff at -40 C, grew by the inverse. No centring can bring a 1.5 dB span inside the function row's 0.375 dB, and wider switches give back the match that the locked S11 and S22 rows need. The miss is listed in signoff/pending as crossing_ff_cold with its figure. Mending it needs a change that makes the steps independent of Ron, which is an architecture change. The first attempt at the step resistors' contact heads (doc/notes/poly_heads.md, section 4), with res_high_po segments and metal arms substituted in the netlists at the same typical values, gave 0.467 dB at this crossing, so the resistor redesign that the heads need may also close this miss. Until it is drawn the miss stands.
 
 The static current exceeds 1 uA at ff and 85 C (1.11 uA at 1.62 V, and 2.29 uA at ff_hot, 1.98 V). The specification holds the static current at typical only, where it is 0.007 uA.
