@@ -160,12 +160,12 @@ The third review read the netlists and the sixteen Touchstone files of the first
    * - R11
      - The step resistors are res_generic_po, whose model and extraction carry no head resistance. With heads of the size that Magic's resistance extraction gives, code 1111 read 15.17 dB at tt.
      - High
-     - None yet. The step resistors must be redesigned with their heads counted and checked with a resistance extraction.
+     - None drawn yet. The step resistors must be redesigned with their heads counted. Attempt 1 put res_high_po_5p73 segments and res_generic_m1 arms, whose models carry their contacts, into the netlists at the same values, and every sparam row held at every locked corner and crossing.
      - Pending as poly_heads. doc/notes/poly_heads.md.
    * - R12
      - At the crossing ff, -40 C, 1.98 V with the resistors high, the RMS attenuation error is 0.572 dB, and code 1111 spans 1.5 dB over the crossings, because the narrower switches have a wider Ron spread.
      - High
-     - None yet. A centring can't cover the span, and wider switches give back the match. The steps must be made independent of Ron, which changes the architecture.
+     - None drawn yet. A centring can't cover the span, and wider switches give back the match. The resistor substitution of R11's attempt 1 read 0.467 dB at this crossing, so that redesign may close it.
      - make crossings, doc/notes/crossings.md. Pending as crossing_ff_cold.
    * - R13
      - On the extracted cells the top switch of a stack takes up to 53.9% of the swing at +10 dBm (the 0.75 dB shunt stack at ff_hot, and 53.5% in the 6 dB series stack at tt), against the plan's 52%, because the drawn cells add unequal capacitance at the stack's nodes. The schematic gave 49.6% at worst.
