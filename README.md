@@ -48,7 +48,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacito
 
 The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit ffe61a4 ended SIGNOFF PASS in 41 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
 
-Two design findings stay open in signoff/pending, outside the locked rows. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them, and with heads of the size that Magic's resistance extraction gives the steps would be far too large (doc/notes/poly_heads.md). At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
+Two design findings stay open in signoff/pending, outside the locked rows. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them, and with heads of the size that Magic's resistance extraction gives the steps would be far too large (doc/notes/poly_heads.md). A first attempt, with PDK devices whose models carry their heads substituted in the netlists, met every S-parameter row at every corner and crossing, and is not drawn yet. At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
 
 ## 3. Layout
 
