@@ -65,4 +65,4 @@ With the heads carried by the models and the values unchanged, every row of the 
 
 ## 5. Status
 
-Not fixed. It stands in signoff/pending as poly_heads. Attempt 1 shows a way: draw the step resistors as res_high_po_5p73 segments and the switched-T arms as res_generic_m1 straps, centre the values again on the extracted cascade, and extract the cells again. The heads are then in every simulated netlist through the PDK's models, so no resistance extraction is needed to see them.
+Not fixed. It stands in signoff/pending as poly_heads. Attempt 1 shows a way: draw the step resistors as res_high_po_5p73 segments and the switched-T arms as res_generic_m1 straps, centre the values again on the extracted cascade, and extract the cells again. The heads are then in every simulated netlist through the PDK's models, so no resistance extraction is needed to see them. The PDK's Magic generator draws such a group: sky130_fd_pr__res_high_po_5p73 with l = 0.926 and nx = 2 (the 6 dB bridge) came out as two segments side by side inside their guard ring, 13.6 by 6.75 um, with no error in Magic's DRC, and extracted as two sky130_fd_pr__res_high_po_5p73 of l = 0.93 with the ring as their third terminal (a lone trial cell, not part of the build).
