@@ -63,6 +63,18 @@ proc compression::p1db {powers gains} {
 # Steps of the source envelope
 # ---------------------------------------------------------------------------
 
+# Available power in dBm of a sine source of peak EMF emf behind ohms,
+# rounded to 0.01 dB so that a step reads as the power the deck set
+proc compression::available_dbm {emf ohms} {
+    set emf  [number $emf "source EMF"]
+    set ohms [number $ohms "source resistance"]
+    if {$emf <= 0 || $ohms <= 0} {
+        error "compression: source EMF $emf V behind $ohms ohm has no power"
+    }
+    set watts [expr {($emf / 2.0) ** 2 / (2.0 * $ohms)}]
+    return [expr {round(100.0 * 10.0 * log10($watts / 1e-3)) / 100.0}]
+}
+
 # Returns {start end level} for every run of equal, positive envelope samples
 # that lasts at least min_length seconds. Ramps between steps are skipped.
 proc compression::plateaus {times levels min_length} {

@@ -130,7 +130,7 @@ proc state_steps {table label} {
         set t0 [expr {$end - $periods / $carrier}]
         set source [envelope::amplitude $times [dict get $table v(source)] $carrier $t0 $end]
         set output [envelope::amplitude $times [dict get $table v(pout)] $carrier $t0 $end]
-        set power [expr {round(100.0 * 10.0 * log10(($emf / 2.0) ** 2 / (2.0 * $source_ohms) / 1e-3)) / 100.0}]
+        set power [compression::available_dbm $emf $source_ohms]
         set gain  [expr {20.0 * log10($output / $source)}]
 
         lassign [window $times $t0 $end] first last

@@ -35,7 +35,7 @@ foreach {code label} {0 0000 15 1111} {
         set t0 [expr {$end - $periods / $carrier}]
         set source [envelope::amplitude $times [dict get $table v(source)] $carrier $t0 $end]
         set output [envelope::amplitude $times [dict get $table v(pout)] $carrier $t0 $end]
-        lappend powers [expr {round(100.0 * 10.0 * log10(($emf / 2.0) ** 2 / (2.0 * $source_ohms) / 1e-3)) / 100.0}]
+        lappend powers [compression::available_dbm $emf $source_ohms]
         lappend gains  [expr {20.0 * log10($output / $source)}]
     }
     set result [compression::p1db $powers $gains]

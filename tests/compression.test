@@ -111,4 +111,32 @@ test compression-3.7 {unequal lengths fail} -body {
     compression::plateaus {0 1 2} {1 1} 0.5
 } -returnCodes error -match glob -result {*3 times but 2 envelope levels}
 
+# ---------------------------------------------------------------------------
+# Available power of the source
+# ---------------------------------------------------------------------------
+
+test compression-4.1 {EMF of 2 sqrt(0.1) V behind 50 ohm is 0 dBm} -body {
+    compression::available_dbm [expr {2.0 * sqrt(0.1)}] 50
+} -result 0.0
+
+test compression-4.2 {EMF of +18 dBm behind 50 ohm} -body {
+    compression::available_dbm [expr {2.0 * sqrt(0.1 * 10 ** 1.8)}] 50.0
+} -result 18.0
+
+test compression-4.3 {twice the EMF is 6.02 dB more} -body {
+    compression::available_dbm [expr {4.0 * sqrt(0.1)}] 50
+} -result 6.02
+
+test compression-4.4 {twice the resistance is 3.01 dB less} -body {
+    compression::available_dbm [expr {2.0 * sqrt(0.1)}] 100
+} -result -3.01
+
+test compression-4.5 {zero EMF fails} -body {
+    compression::available_dbm 0 50
+} -returnCodes error -match glob -result {*has no power*}
+
+test compression-4.6 {garbled resistance fails} -body {
+    compression::available_dbm 0.6 5O
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests
