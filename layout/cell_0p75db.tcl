@@ -4,15 +4,14 @@
 # ---------------------------------------------------------------------------
 
 # ---------------------------------------------------------------------------
-# Device sizes, from build/r1/cell_0p75db.spice
+# Device sizes, as in xschem/cell_0p75db.sch
 # ---------------------------------------------------------------------------
 
 set cell     cell_0p75db
-set r1_w     2.85
-set r1_l     1.65
-set r1_m     10
-set r2_w     2.0
-set r2_l     14.01
+set r1_w     1.0      ;# metal-1 arm straps, no narrower for the RF current
+set r1_l     20.24
+set r2_w     5.73     ;# one res_high_po_5p73 segment
+set r2_l     4.67
 set cph_w    3.21
 set ctop_w   2.4
 set finger   5.0

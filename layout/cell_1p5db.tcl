@@ -4,15 +4,14 @@
 # ---------------------------------------------------------------------------
 
 # ---------------------------------------------------------------------------
-# Device sizes, from build/r1/cell_1p5db.spice
+# Device sizes, as in xschem/cell_1p5db.sch
 # ---------------------------------------------------------------------------
 
 set cell     cell_1p5db
-set r1_w     2.0
-set r1_l     2.015
-set r1_m     10
-set r2_w     2.0
-set r2_l     8.00
+set r1_w     1.0      ;# metal-1 arm straps, no narrower for the RF current
+set r1_l     36.20
+set r2_w     5.73     ;# one res_high_po_5p73 segment
+set r2_l     2.12
 set cph_w    4.01
 set ctop_w   2.4
 set finger   5.0

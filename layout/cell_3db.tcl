@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] island.tcl]
-namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space
+namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space \
+    res_gap res_gap
 set cell cell_3db
 
 # ---------------------------------------------------------------------------
@@ -17,10 +18,12 @@ set m2_nf        42      ;# 210 um, wider than M3 to split the off stack evenly
 set m2_rows      2
 set m3_nf        27      ;# 135 um
 set m3_rows      2
-set step_w       4.0     ;# RA1 RA2 RB RS, res_generic_po
-set ra_l         4.09
-set rb_l         4.19    ;# two segments in parallel
-set rs_l         8.34
+set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
+set ra_l         1.32
+set rb_nx        5
+set rb_l         0.94
+set rs_nx        2
+set rs_l         2.26
 set cph_side     6.59
 set rmid_l       2.39    ;# res_xhigh_po_0p35 from here on
 set rg1_l        1.6
@@ -40,32 +43,35 @@ set rws_l        13.41
 # ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
-# The bridge and arm resistors lie under the out line, right of M1. Their
-# out ends rise straight into it, and their in ends rise through notches in
-# it to metal 5, which runs back over M1 to the in port. Metal 5 there only
-# couples across RB or M1.
-set pitch    [expr {$step_w + 0.5}]    ;# RB and RA differ in length (poly.9)
-set notch     0.45       ;# wide metal-4 spacing (met4.5b)
-
+# The arm and bridge resistors are turned and stand in columns right of M1,
+# under the out line: RA2, RA1 and RB, with out, the tee, in and out again
+# on their heads from left to right. The out heads rise straight into the
+# line, and the in heads rise beside it to metal 5, which runs back over M1
+# to the in port. RS lies across under the arms, with CPH left of it.
 lassign [island::size $finger_w $m1_nf $m1_rows] m1_w m1_h
 lassign [island::size $finger_w $m2_nf $m2_rows] m2_w m2_h
 lassign [island::size $finger_w $m3_nf $m3_rows] m3_w m3_h
+lassign [island::segments_size $ra_nx $ra_l] ra_w ra_h
+lassign [island::segments_size $rb_nx $rb_l] rb_w rb_h
+lassign [island::segments_size $rs_nx $rs_l] rs_w rs_h
 set x_sh     1.0
 set x_vdd    [expr {$x_sh + $spine_w + 0.5}]
 set x_vss    [expr {$x_vdd + $spine_w + 0.5}]
 set x_m1     [expr {max($clear, $stub + $rwb_l - 0.05)}]
-set x_res    [expr {$x_m1 + $m1_w + $space + $step_w / 2.0}]
-set width    [expr {max($x_res + 3 * $pitch + $step_w / 2.0 + 1.0, 3 * $clear + $m2_w + $m3_w)}]
+set x_ra2    [expr {$x_m1 + $m1_w + $space}]
+set x_ra1    [expr {$x_ra2 + $ra_h + $res_gap}]
+set x_rb     [expr {$x_ra1 + $ra_h + $res_gap}]
+set x_rs     [expr {$x_rb - $res_gap - $rs_w}]
+set width    [expr {max($x_rb + $rb_h + 1.0, 3 * $clear + $m2_w + $m3_w)}]
 set x_m2     [expr {$width - $clear - $m2_w}]
 set x_m3     [expr {$x_m2 - $clear - $m3_w}]
 
 set y_m1     [expr {-$m1_h / 2.0}]
-set res_top  [expr {$line_w / 2.0 - 0.5}]
-set ra_bot   [expr {$res_top - $ra_l - 4.3}]
-set rs_top   [expr {$ra_bot - $space}]
-set rs_bot   [expr {$rs_top - $rs_l - 4.3}]
-set y_tee    [expr {-$line_w / 2.0 - $notch}]
-set cph_top  [expr {min($y_tee - 2.8, $y_m1 - 0.5)}]
+set ra_bot   [expr {-$ra_w / 2.0}]
+set rs_top   [expr {$ra_bot - $res_gap}]
+set rs_bot   [expr {$rs_top - $rs_h}]
+set rb_bot   [expr {$rs_bot + 2.5}]    ;# clear of the arm node under it
+set cph_top  [expr {min($rs_top, $y_m1 - 0.5)}]
 set cph_bot  [expr {$cph_top - $cph_side - 0.4}]
 set y_shunt  [expr {min($rs_bot, $cph_bot, $y_m1 - $clear) - 0.5 - $m2_h}]
 
@@ -88,51 +94,47 @@ set rwb_length [island::rf_line [dict get $m1 drain] [dict get $m1 source] $rwb_
 # ---------------------------------------------------------------------------
 # Bridge and arms under the out line
 # ---------------------------------------------------------------------------
-set rb1 [island::generic RB1 $step_w $rb_l $x_res $res_top]
-set rb2 [island::generic RB2 $step_w $rb_l [expr {$x_res + $pitch}] $res_top]
-set ra1 [island::generic RA1 $step_w $ra_l [expr {$x_res + 2 * $pitch}] $res_top]
-set ra2 [island::generic RA2 $step_w $ra_l [expr {$x_res + 3 * $pitch}] $res_top]
+set ra2 [island::segments RA2 $ra_nx $ra_l $x_ra2 $ra_bot turned]
+set ra1 [island::segments RA1 $ra_nx $ra_l $x_ra1 $ra_bot turned]
+set rb  [island::segments RB  $rb_nx $rb_l $x_rb  $rb_bot turned]
+set rs  [island::segments RS  $rs_nx $rs_l $x_rs  $rs_bot]
 
-# Out ends straight up into the line
-foreach r [list $rb1 $rb2 $ra2] {
-    island::head $r top 4
+# Out heads straight up into the line
+foreach strap [list [dict get $ra2 left] [dict get $rb right]] {
+    lassign [island::landing $strap] x1 - x2 -
+    island::stack $x1 [expr {0.5 - $line_w / 2.0}] $x2 [expr {$line_w / 2.0 - 0.5}] 1 4
 }
 
-# In ends through notches in the line, up to metal 5
-set heads [list [island::head $rb1 bottom 1 1.6 1.6] [island::head $rb2 bottom 1 1.6 1.6] \
-               [island::head $ra1 top 1 1.6 1.6]]
-foreach head $heads {
-    lassign $head hx1 hy1 hx2 hy2
-    set ya [expr {$hy1 < 0 ? -$line_w / 2.0 : $hy1 - $notch}]
-    set yb [expr {$hy1 < 0 ? $hy2 + $notch : $line_w / 2.0}]
-    box [island::fmt [expr {$hx1 - $notch}]]um [island::fmt $ya]um \
-        [island::fmt [expr {$hx2 + $notch}]]um [island::fmt $yb]um
-    erase m4
-    island::stack {*}$head 1 5
-}
+# In: the facing heads of RA1 and RB, up beside the line to metal 5
+lassign [dict get $ra1 right] ix1 iy1 - iy2
+lassign [dict get $rb left] - - ix2 -
+island::rect m1 $ix1 $iy1 $ix2 $iy2
+set in_x2 [expr {$ix2 - 0.2}]
+set in_y2 [expr {$iy2 - 0.2}]
+island::stack [expr {$ix1 + 0.2}] [expr {$line_w / 2.0 + 0.5}] $in_x2 $in_y2 1 5
 island::stack 0.8 -2.0 2.4 2.0 4 5
-island::rect m5 0.8 $y_m1 $ox2 [expr {$line_w / 2.0}]
-island::rect m5 $ox2 [expr {[lindex $heads 0 1] - 0.1}] [lindex $heads 2 2] [expr {[lindex $heads 2 3] + 0.1}]
+island::rect m5 0.8 -2.0 2.4 $in_y2
+island::rect m5 0.8 [expr {$line_w / 2.0 + 0.5}] $in_x2 $in_y2
 
-# Tee: bottoms of RA1 and RA2 and the top of RS, joined on metal 1
-set rs [island::generic RS $step_w $rs_l [expr {$x_res + 2.5 * $pitch}] $rs_top]
-island::rect m1 [expr {[lindex $ra1 0] + 0.1}] [expr {[lindex $ra1 1] + 0.1}] \
-    [expr {[lindex $ra2 2] - 0.1}] [expr {[lindex $ra1 1] + 2.0}]
-island::rect m1 [expr {[lindex $rs 0] + 0.1}] [expr {[lindex $rs 3] - 2.0}] \
-    [expr {[lindex $rs 2] - 0.1}] [expr {[lindex $ra1 1] + 1.0}]
-island::net t metal1 [expr {([lindex $ra1 2] + [lindex $ra2 0]) / 2.0}] [expr {[lindex $ra1 1] + 0.5}]
-set x_rs [expr {([lindex $rs 0] + [lindex $rs 2]) / 2.0}]
-island::stack [expr {$x_rs - 0.8}] [expr {$y_tee - 0.8}] [expr {$x_rs + 0.8}] $y_tee 1 4
+# Tee: the facing heads of RA2 and RA1 and the top of RS, joined on metal 1
+lassign [dict get $ra2 right] tx1 - - ty2
+lassign [dict get $ra1 left] - - tx2 -
+island::rect m1 $tx1 [lindex [dict get $rs top] 1] $tx2 $ty2
+island::net t metal1 [expr {($tx1 + $tx2) / 2.0}] [expr {$ra_bot + 1.0}]
+set rs_t [island::landing [dict get $rs top] left 1.6]
+island::stack {*}$rs_t 1 4
 
 # ---------------------------------------------------------------------------
 # Shunt arm: CPH beside RS, stack M2 M3
 # ---------------------------------------------------------------------------
-set cph [island::mim CPH $cph_side [expr {[lindex $rs 0] - $space - $cph_side - 1.86}] $cph_bot]
+# The top plate reaches the tee over the bottom-plate strap of CPH
+set cph [island::mim CPH $cph_side [expr {$x_rs - $space - $cph_side - 1.86}] $cph_bot]
 lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
+lassign $rs_t rtx1 rty1 rtx2 rty2
 set drop [expr {$cph_x1 + $cph_side - 2.0}]
 island::rect m4 $drop [expr {$cph_y2 - 1.0}] [expr {$drop + 2.0}] [expr {$cph_y2 + 0.3}]
-island::rect m4 $drop [expr {$cph_y2 + 0.3}] [expr {$x_rs + 0.8}] [expr {$cph_y2 + 1.7}]
-island::rect m4 [expr {$x_rs - 0.8}] [expr {$cph_y2 + 0.3}] [expr {$x_rs + 0.8}] [expr {$y_tee - 0.8}]
+island::rect m4 $drop [expr {$cph_y2 + 0.3}] $rtx2 [expr {$cph_y2 + 1.7}]
+island::rect m4 $rtx1 $rty1 $rtx2 [expr {$cph_y2 + 1.7}]
 
 set m2 [island::draw $cell 2 $finger_w $m2_nf $m2_rows $x_m2 $y_shunt gate bottom]
 set m3 [island::draw $cell 3 $finger_w $m3_nf $m3_rows $x_m3 $y_shunt gate bottom]
@@ -146,12 +148,13 @@ foreach key {source drain} {
 
 # Arm node: the bottom of RS, the CPH strap and the right collector of M2.
 # The switch is symmetric, so its right collector serves as its drain.
-lassign $rs sx1 sy1 sx2 sy2
+set rs_a [island::landing [dict get $rs bottom]]
+lassign $rs_a sx1 sy1 sx2 sy2
 set y_island [expr {$y_shunt + $m2_h + 0.1}]
-island::stack [expr {$sx1 + 0.1}] [expr {$sy1 + 0.1}] [expr {$sx2 - 0.1}] [expr {$sy1 + 1.1}] 1 4
-island::stack $ax1 [expr {$ay2 - 1.0}] [expr {$sx2 - 0.1}] [expr {$sy1 + 1.1}] 3 4
+island::stack {*}$rs_a 1 4
+island::rect m4 [expr {$sx2 - 1.6}] [expr {$ay2 - 1.0}] $ax2 $sy2
 island::rect m4 [expr {$cph_x2 - 0.48}] $y_island [expr {$cph_x2 - 0.02}] [expr {$cph_y1 + 1.0}]
-island::rect m4 [expr {$cph_x2 - 0.48}] $y_island [expr {$ax1 + 0.5}] [expr {$sy1 + 1.1}]
+island::rect m4 [expr {$cph_x2 - 0.48}] $y_island [expr {$sx1 + 1.6}] [expr {$sy1 + 1.0}]
 island::net a metal4 [expr {($ax1 + $ax2) / 2.0}] [expr {$ay2 - 1.5}]
 
 # Mid node: metal 3 and 4 across the gap between M3 and M2

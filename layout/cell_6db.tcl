@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] island.tcl]
-namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space
+namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space space \
+    res_gap res_gap
 set cell cell_6db
 
 # ---------------------------------------------------------------------------
@@ -15,10 +16,12 @@ set series_nf    51      ;# M1 M2, 255 um
 set series_rows  3
 set shunt_nf     33      ;# M3 M4, 165 um
 set shunt_rows   2
-set step_w       4.0     ;# RA1 RA2 RB RS, res_generic_po
-set ra_l         4.09
-set rb_l         5.20
-set rs_l         3.18
+set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
+set ra_l         1.32
+set rb_nx        2
+set rb_l         0.93
+set rs_nx        3
+set rs_l         0.74
 set cph_side     7.44
 set cs_side      6.37
 set ct_side      3.18
@@ -40,17 +43,21 @@ set rws_l        12.57
 # ---------------------------------------------------------------------------
 # The arm and bridge resistors and CS sit in the gap between M1 and M2, so
 # in and out reach them over the islands on metal 5 and not over substrate.
+# RB lies above CS. RA1 and RA2 are turned below it with their tee heads
+# facing, and RS lies across under both.
 set cap_space 1.1        ;# CS outline to the resistor heads (capm.11)
 
 lassign [island::size $finger_w $series_nf $series_rows] series_w series_h
 lassign [island::size $finger_w $shunt_nf $shunt_rows] shunt_w shunt_h
-set gap      [expr {max($clear, $cs_side + 1.86 + 2 * $space, 2 * $step_w + 0.3 + 2 * $space)}]
+lassign [island::segments_size $ra_nx $ra_l] ra_w ra_h
+lassign [island::segments_size $rb_nx $rb_l] rb_w rb_h
+lassign [island::segments_size $rs_nx $rs_l] rs_w rs_h
+set gap      [expr {max($clear, $cs_side + 1.86 + 2 * $space, $rb_w + 2 * $space, \
+                        2 * $ra_h + $res_gap + 2 * $space)}]
 set x_m1     [expr {max($clear, $stub + $rwb_l - 0.05)}]
 set x_m2     [expr {$x_m1 + $series_w + $gap}]
 set width    [expr {$x_m2 + $series_w + $clear}]
 set x_gap    [expr {$x_m1 + $series_w + $gap / 2.0}]
-set x_left   [expr {$x_gap - 0.15 - $step_w / 2.0}]
-set x_right  [expr {$x_gap + 0.15 + $step_w / 2.0}]
 set x_m4     [expr {$width - $clear - $shunt_w}]
 set x_m3     [expr {$x_m4 - $clear - $shunt_w}]
 set x_sh     [expr {$x_m2 + $series_w + 0.6}]
@@ -61,9 +68,9 @@ set y_series [expr {-$series_h / 2.0}]
 set cs_h     [expr {$cs_side + 0.4}]
 set rb_bot   [expr {$cs_h / 2.0 + $cap_space}]
 set ra_top   [expr {-$cs_h / 2.0 - $cap_space}]
-set ra_bot   [expr {$ra_top - $ra_l - 4.3}]
-set rs_top   [expr {$ra_bot - $space}]
-set rs_bot   [expr {$rs_top - $rs_l - 4.3}]
+set ra_bot   [expr {$ra_top - $ra_w}]
+set rs_top   [expr {$ra_bot - $res_gap}]
+set rs_bot   [expr {$rs_top - $rs_h}]
 set cph_top  [expr {$y_series - 0.5}]
 set cph_bot  [expr {$cph_top - $cph_side - 0.4}]
 set y_shunt  [expr {min($rs_bot, $cph_bot, $y_series - $clear) - 0.5 - $shunt_h}]
@@ -102,38 +109,42 @@ set rwb_length [island::rf_line [dict get $m1 drain] [dict get $m2 source] $rwb_
 # ---------------------------------------------------------------------------
 # Bridge and arms in the gap
 # ---------------------------------------------------------------------------
-set rb  [island::generic RB  $step_w $rb_l $x_left  [expr {$rb_bot + $rb_l + 4.3}]]
-set ra1 [island::generic RA1 $step_w $ra_l $x_left  $ra_top]
-set ra2 [island::generic RA2 $step_w $ra_l $x_right $ra_top]
+set rb  [island::segments RB  $rb_nx $rb_l [expr {$x_gap - $rb_w / 2.0}] $rb_bot]
+set ra1 [island::segments RA1 $ra_nx $ra_l [expr {$x_gap - $res_gap / 2.0 - $ra_h}] $ra_bot turned]
+set ra2 [island::segments RA2 $ra_nx $ra_l [expr {$x_gap + $res_gap / 2.0}] $ra_bot turned]
+set rs  [island::segments RS  $rs_nx $rs_l [expr {$x_gap - $rs_w / 2.0}] $rs_bot]
 
-# In: metal 5 over RWB and M1 to the bottom of RB and the top of RA1,
-# and metal 4 down to the CS top plate
-set rb_in  [island::head $rb  bottom 5 1.6 1.6]
-set ra1_in [island::head $ra1 top 5 1.6 1.6]
+# In: metal 5 over RWB and M1 to the bottom of RB and the left heads of
+# RA1, and metal 4 into the CS top plate. The landing on RB sits over the
+# left of the top plate, so that its metal 4 drops straight in.
+lassign [dict get $rb bottom] - by1 - by2
+set rb_in  [list [expr {$cs_x1 + 0.6}] [expr {$by1 + 0.2}] [expr {$cs_x1 + 2.2}] [expr {$by2 - 0.2}]]
+set ra1_in [island::landing [dict get $ra1 left] top 1.6]
+island::stack {*}$rb_in 1 5
+island::stack {*}$ra1_in 1 5
 island::stack 0.8 -2.0 2.4 2.0 4 5
 island::rect m5 0.8 [lindex $ra1_in 1] [lindex $rb_in 2] [lindex $rb_in 3]
 island::rect m4 [lindex $rb_in 0] [expr {$cs_y2 - 0.6}] [lindex $rb_in 2] [lindex $rb_in 1]
-island::rect m4 [lindex $ra1_in 0] [lindex $ra1_in 3] [lindex $ra1_in 2] [expr {$cs_y1 + 0.6}]
+island::rect m4 [lindex $ra1_in 0] [lindex $ra1_in 1] [lindex $rb_in 2] [expr {$cs_y1 + 0.6}]
 
 # Out: metal 5 over M2 from its source to the top of RB and of RA2. The
 # plate stays off the drain strap of M2 but for two crossings, because
 # out over s adds to the off capacitance of M2.
-set rb_out  [island::head $rb  top 5 1.6 1.6]
-set ra2_out [island::head $ra2 top 5 1.6 1.6]
+set rb_out  [island::landing [dict get $rb top] right 1.6]
+set ra2_out [island::landing [dict get $ra2 right] top 1.6]
+island::stack {*}$rb_out 1 5
+island::stack {*}$ra2_out 1 5
 set plate_x [expr {$dx2 + 0.5}]
 island::stack [expr {$ox1 - 0.1}] [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {$line_w / 2.0}] 4 5
 island::rect m5 $plate_x [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {-$y_series - 1.5}]
-island::rect m5 [lindex $rb_out 0] [expr {[lindex $rb_in 3] + 1.6}] [expr {$plate_x + 2.0}] [lindex $rb_out 3]
+island::rect m5 [lindex $rb_out 0] [lindex $rb_out 1] [expr {$plate_x + 2.0}] [lindex $rb_out 3]
 island::rect m5 [lindex $ra2_out 0] [lindex $ra2_out 1] $plate_x [expr {[lindex $ra2_out 1] + 3.0}]
 
-# Tee: bottoms of RA1 and RA2 and the top of RS, joined on metal 1
-set rs [island::generic RS $step_w $rs_l $x_gap $rs_top]
-island::rect m1 [expr {[lindex $ra1 0] + 0.1}] [expr {[lindex $ra1 1] + 0.1}] \
-    [expr {[lindex $ra2 2] - 0.1}] [expr {[lindex $ra1 1] + 2.0}]
-island::rect m1 [expr {[lindex $rs 0] + 0.1}] [expr {[lindex $rs 3] - 2.0}] \
-    [expr {[lindex $rs 2] - 0.1}] [expr {[lindex $ra1 1] + 1.0}]
-set ra1_t [island::head $ra1 bottom 4]
-island::net t metal1 $x_gap [expr {[lindex $ra1 1] + 0.5}]
+# Tee: the facing heads of RA1 and RA2 and the top of RS, joined on metal 1
+lassign [dict get $ra1 right] tx1 - - ty2
+lassign [dict get $ra2 left] - - tx2 -
+island::rect m1 $tx1 [lindex [dict get $rs top] 1] $tx2 $ty2
+island::net t metal1 $x_gap [expr {$ra_bot + 1.0}]
 
 # ---------------------------------------------------------------------------
 # Shunt arm: CPH under M1, stack M3 M4 with CT
@@ -143,7 +154,11 @@ island::net t metal1 $x_gap [expr {[lindex $ra1 1] + 0.5}]
 set cph [island::mim CPH $cph_side [expr {$x_m1 + $series_w - $cph_side - 1.86}] $cph_bot]
 set cph [island::mirror CPH]
 lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
-island::rect m4 [expr {$cph_x2 - 1.0}] [expr {$cph_y2 - 1.2}] [lindex $ra1_t 2] [lindex $ra1_t 3]
+set rs_t [island::landing [dict get $rs top] left 1.6]
+lassign $rs_t rtx1 rty1 rtx2 rty2
+island::stack {*}$rs_t 1 4
+island::rect m4 [expr {$cph_x2 - 2.0}] $rty1 [expr {$cph_x2 - 0.4}] [expr {$cph_y1 + 1.2}]
+island::rect m4 [expr {min($rtx1, $cph_x2 - 2.0)}] $rty1 $rtx2 $rty2
 
 set m3 [island::draw $cell 3 $finger_w $shunt_nf $shunt_rows $x_m3 $y_shunt gate bottom]
 set m4 [island::draw $cell 4 $finger_w $shunt_nf $shunt_rows $x_m4 $y_shunt gate bottom]
@@ -172,18 +187,19 @@ foreach {xa xb} [list $mx1 [expr {$lane_x1 - 0.4}] [expr {$lane_x2 + 0.4}] $nx2]
 island::net m metal3 [expr {$mx2 - 0.5}] $y_mid
 
 # Arm node: metal 5 over M3 joins the bottom of RS, the CPH strap, the
-# top plate of CT and the drain of M3
-set band [expr {$cph_y1 - 0.2}]
-set rs_a [island::head $rs bottom 5 1.6 1.6]
+# top plate of CT and the drain of M3. The CT lane lands 0.8 um clear of
+# the via4 under RS (via4.2).
+set rs_a [island::landing [dict get $rs bottom]]
+set band [lindex $rs_a 3]
+island::stack {*}$rs_a 1 5
 island::rect m3 $ax1 $ay1 [expr {$ax1 + 1.6}] $ay2
 island::stack $ax1 $ay1 [expr {$ax1 + 1.6}] $ay2 3 5
 island::rect m4 [expr {$cph_x1 + 0.02}] [expr {$band - 1.0}] [expr {$cph_x1 + 0.5}] [expr {$cph_y1 + 1.0}]
 island::stack $cph_x1 [expr {$band - 1.6}] [expr {$cph_x1 + 1.6}] $band 4 5
-island::rect m4 $lane_x1 [expr {$ct_y2 - 0.6}] $lane_x2 [expr {$band - 1.6}]
-island::stack $lane_x1 [expr {$band - 3.2}] $lane_x2 [expr {$band - 1.6}] 4 5
+island::rect m4 $lane_x1 [expr {$ct_y2 - 0.6}] $lane_x2 [expr {$band - 2.4}]
+island::stack $lane_x1 [expr {$band - 4.0}] $lane_x2 [expr {$band - 2.4}] 4 5
 island::rect m5 $ax1 [expr {$ay1 + 0.5}] [expr {$mx1 - 0.2}] $band
-island::rect m5 $ax1 [expr {$ay2 - 2.0}] $lane_x2 $band
-island::rect m5 [lindex $rs_a 0] [expr {$ay2 - 2.0}] [lindex $rs_a 2] [lindex $rs_a 3]
+island::rect m5 [expr {min($ax1, $cph_x1)}] [expr {$ay2 - 2.0}] [expr {max($lane_x2, [lindex $rs_a 2])}] $band
 island::net a metal5 [expr {$ax1 + 0.8}] [expr {($ay1 + $ay2) / 2.0}]
 
 # ---------------------------------------------------------------------------

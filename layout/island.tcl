@@ -20,8 +20,8 @@
 #     bottom) for the side of the n-well tap and of the p-well tap that
 #     leaves the island. The outline does not depend on them.
 #     Outlines of two islands must stay 5.5 um apart (dnwell.3).
-# The wiring helpers below it (rect, stack, bounds, place, xhigh, generic,
-# mim, pad_to, pad_up, head, mirror, tap_down, strap, pin, net, rail,
+# The wiring helpers below it (rect, stack, bounds, place, xhigh,
+# segments, landing, mim, pad_to, mirror, tap_down, strap, pin, net, rail,
 # finish) work in um, and those that place a kit device return its box
 # {x1 y1 x2 y2}. The parts at the end (levels, start, rf_line, bias,
 # mid_bias, vss_strap, frame) are shared by cell_6db and cell_3db.
@@ -53,6 +53,11 @@ namespace eval island {
     variable stub       2.4     ;# plain metal 4 of the in port, left of RWB
     variable spine_w    0.8
     variable space      0.35    ;# between kit devices
+
+    # res_high_po_5p73 segments as the generator draws them
+    variable res_w      5.73
+    variable res_gap    0.48    ;# between segments, and between groups
+    variable head_l     2.08    ;# poly beyond each end of the body
 }
 
 proc island::fmt {value} {
@@ -325,18 +330,73 @@ proc island::draw {cell index fingerw fingers rows x y args} {
 # Wiring helpers
 # ---------------------------------------------------------------------------
 # Each kit generator is placed by its lower-left corner, so heights are
-# worked out first: an xhigh resistor is l - 0.16 + 4.32 um tall, a
-# generic_po resistor l + 4.3 um.
+# worked out first: an xhigh resistor is l - 0.16 + 4.32 um tall.
 proc island::xhigh {name length x top} {
     set height [expr {$length - 0.16 + 4.32}]
     return [place $name sky130_fd_pr__res_xhigh_po_0p35 \
         [list l $length guard 0] [expr {$x - 0.175}] [expr {$top - $height}]]
 }
 
-proc island::generic {name width length x top} {
-    set height [expr {$length + 4.3}]
-    return [place $name sky130_fd_pr__res_generic_po \
-        [list w $width l $length guard 0] [expr {$x - $width / 2.0}] [expr {$top - $height}]]
+# Width and height of COUNT upright res_high_po_5p73 segments of LENGTH
+proc island::segments_size {count length} {
+    variable res_w
+    variable res_gap
+    variable head_l
+    return [round [list [expr {$count * $res_w + ($count - 1) * $res_gap}] \
+                        [expr {$length + 2 * $head_l}]]]
+}
+
+# COUNT res_high_po_5p73 segments of LENGTH side by side, with the lower-left
+# corner at (X, Y), upright (heads along the bottom and the top) or turned
+# (heads along the left and the right). Returns a dict of boxes: box, and
+# the metal-1 strap over each row of heads, bottom and top or left and right.
+# The generator leaves the heads of every segment apart, so each row of
+# heads is strapped here over the metal 1 of the heads.
+proc island::segments {name count length x y {orient upright}} {
+    variable res_w
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 $name \
+        w $res_w l $length nx $count guard 0
+    select cell $name
+    if {$orient eq "turned"} {
+        rotate 90
+    }
+    move to [fmt $x]um [fmt $y]um
+    select clear
+    set box [bounds $name]
+    lassign $box x1 y1 x2 y2
+
+    if {$orient eq "turned"} {
+        set first  [list [expr {$x1 + 0.06}] [expr {$y1 + 0.02}] [expr {$x1 + 2.105}] [expr {$y2 - 0.02}]]
+        set second [list [expr {$x2 - 2.105}] [expr {$y1 + 0.02}] [expr {$x2 - 0.06}] [expr {$y2 - 0.02}]]
+        set keys {left right}
+    } else {
+        set first  [list [expr {$x1 + 0.02}] [expr {$y1 + 0.06}] [expr {$x2 - 0.02}] [expr {$y1 + 2.105}]]
+        set second [list [expr {$x1 + 0.02}] [expr {$y2 - 2.105}] [expr {$x2 - 0.02}] [expr {$y2 - 0.06}]]
+        set keys {bottom top}
+    }
+    rect m1 {*}$first
+    rect m1 {*}$second
+    return [dict create box $box [lindex $keys 0] [round $first] [lindex $keys 1] [round $second]]
+}
+
+# Landing 0.2 um inside STRAP, cut to SIZE from its END (left, right,
+# bottom or top) if given
+proc island::landing {strap {end ""} {size 0}} {
+    lassign $strap x1 y1 x2 y2
+    set x1 [expr {$x1 + 0.2}]
+    set y1 [expr {$y1 + 0.2}]
+    set x2 [expr {$x2 - 0.2}]
+    set y2 [expr {$y2 - 0.2}]
+    switch -- $end {
+        left   {set x2 [expr {$x1 + $size}]}
+        right  {set x1 [expr {$x2 - $size}]}
+        bottom {set y2 [expr {$y1 + $size}]}
+        top    {set y1 [expr {$y2 - $size}]}
+        ""     {}
+        default {error "island: landing end is left, right, bottom or top"}
+    }
+    return [round [list $x1 $y1 $x2 $y2]]
 }
 
 proc island::mim {name side x y} {
@@ -357,37 +417,6 @@ proc island::pad_to {bounds end y {via 1}} {
     if {$via} {
         stack [expr {$xc - 0.25}] [expr {$y - 0.3}] [expr {$xc + 0.25}] [expr {$y + 0.3}] 1 2
     }
-}
-
-# Pad of a generic_po resistor stacked up to metal LEVEL, returning its box
-proc island::pad_up {bounds end level} {
-    lassign $bounds x1 y1 x2 y2
-    if {$end eq "top"} {
-        set box [list [expr {$x1 + 0.1}] [expr {$y2 - 2.0}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
-    } else {
-        set box [list [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 2.0}]]
-    }
-    stack {*}$box 1 $level
-    return $box
-}
-
-# Small stack on the outer end of a generic_po head, from its metal 1 up
-# to metal LEVEL, returning its box. It stays much smaller than the head,
-# because every square micron of it on an RF node adds to the load.
-proc island::head {bounds end level {width 1.6} {height 1.0}} {
-    lassign $bounds x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    if {$end eq "top"} {
-        set box [list [expr {$xc - $width / 2.0}] [expr {$y2 - 0.1 - $height}] \
-                      [expr {$xc + $width / 2.0}] [expr {$y2 - 0.1}]]
-    } else {
-        set box [list [expr {$xc - $width / 2.0}] [expr {$y1 + 0.1}] \
-                      [expr {$xc + $width / 2.0}] [expr {$y1 + 0.1 + $height}]]
-    }
-    if {$level > 1} {
-        stack {*}$box 1 $level
-    }
-    return [round $box]
 }
 
 # Mirror a placed cell left to right in place, returning its box

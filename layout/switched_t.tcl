@@ -66,56 +66,55 @@ units microns
 # ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
-# The T arms lie on the RF line with the series switch M1 straight above
-# them, its drain collector over the in pads and its source collector beside
-# the out pads. Cph and R2 hang from the T node, and the shunt stack M2 over
-# M3 sits under them, with Ctop in the gap between the two islands. Bias
-# resistors stand beside their islands: Rg1 above M1, the other gates and
-# Rmid on the left, bodies and islands on the right.
+# The series switch M1 stands above the RF line, its drain collector over
+# RWB and its source collector over the out lane. The T arms hang from the
+# line under the middle of M1 as two straight metal-1 straps side by side,
+# which meet in the T node at their lower ends. Cph and R2 hang from the T
+# node, and the shunt stack M2 over M3 sits under them, with Ctop in the
+# gap between the two islands. Bias resistors stand beside their islands:
+# Rg1 above M1, the other gates and Rmid on the left, bodies and islands
+# on the right.
 
 set line      5.0      ;# half width of the RF line at the edges
 set clear     5.5      ;# island outline to the cell's left and right edges
 set well_gap  5.5      ;# island to island, dnwell.3
 set pitch     2.51     ;# bias resistor columns
+set arm_gap   0.5      ;# between the two arm straps
+set tee_high  2.0      ;# T node under the arms
+set landing   2.5      ;# via stack from each arm up to the line
 
 lassign [island::size $finger $m1_nf $m1_rows] wide1 high1
 lassign [island::size $finger $m2_nf $m2_rows] wide2 high2
 lassign [island::size $finger $m3_nf $m3_rows] wide3 high3
 
-# T arms: one generator array of r1_m rows, R1a and R1b in each row sharing
-# their middle contact, so that the T node has one head a row.
-set seg_len  [expr {$r1_l + 4.305}]
-set t_len    [expr {2 * $seg_len - 0.33}]
-set t_half   [expr {($r1_m * $r1_w + ($r1_m - 1) * 0.21) / 2.0}]
-set pad_half [expr {$t_half - 0.05}]
-
-# M1's drain collector is centred on the in pads
-set x1     $clear
-set t_left [expr {$x1 + 0.75 - 1.075}]
-set t_x    [expr {$t_left + $t_len / 2.0}]
-set in_pad [list [expr {$t_left + 0.0225}] [expr {$t_left + 2.1275}]]
-set out_pad [list [expr {$t_left + $t_len - 2.1275}] [expr {$t_left + $t_len - 0.0225}]]
-set tee_pad [list [expr {$t_left + $seg_len - 2.1275}] [expr {$t_left + $t_len - $seg_len + 2.1275}]]
-
-# M1 rises until RWB has its length between the in column and the drain
+# M1 rises until RWB has its length between the line and the drain
 # collector, which starts 2.95 um above the island's lower edge
+set x1    $clear
 set width [expr {$x1 + $wide1 + $clear}]
-set y1    [expr {$pad_half + $rwb_l - 2.95}]
-if {$y1 < $t_half + 0.5} {
-    error "rwb_l under [expr {$t_half + 3.45 - $pad_half}] um puts M1 on the T arms"
+set y1    [expr {$line + $rwb_l - 2.95}]
+if {$y1 < $line + 0.5} {
+    error "rwb_l under 3.45 um puts M1 on the line"
 }
+
+# Arm straps on both sides of the cell's centre line, from the lower edge
+# of the line down to the T node
+set t_x     [expr {$width / 2.0}]
+set arm_a   [list [expr {$t_x - $arm_gap / 2.0 - $r1_w}] [expr {$t_x - $arm_gap / 2.0}]]
+set arm_b   [list [expr {$t_x + $arm_gap / 2.0}] [expr {$t_x + $arm_gap / 2.0 + $r1_w}]]
+set arm_bot [expr {-$line - $r1_l}]
+set tee_bot [expr {$arm_bot - $tee_high}]
 
 # Cph under the T node, R2 under Cph, then M2 and M3 right-aligned
 set cph_wide [expr {$cph_w + 1.86}]
 set cph_tall [expr {$cph_w + 0.4}]
-set cph_top  [expr {-$pad_half - 1.4}]     ;# capm.11, 1.34 um to other metal 3
+set cph_top  [expr {$tee_bot - 1.4}]
 set cph_y    [expr {$cph_top - $cph_tall / 2.0}]
-set drop     [list [lindex $tee_pad 0] [expr {[lindex $tee_pad 0] + 2.0}]]
+set drop     [list [expr {[lindex $arm_a 1] - 2.0}] [lindex $arm_a 1]]    ;# Cph clear of M2's arm lane
 set cph_x    [expr {[lindex $drop 1] + 1.15 + $cph_wide / 2.0}]     ;# capm.11 to the drop's stack
 
-set r2_len   [expr {$r2_l + 4.305}]
-set r2_half  [expr {$r2_w / 2.0 - 0.05}]
-set r2_y     [expr {$cph_top - $cph_tall - 1.4 - $r2_half}]
+set r2_len   [expr {$r2_l + 4.16}]
+set r2_half  [expr {$r2_w / 2.0 - 0.02}]
+set r2_y     [expr {$cph_top - $cph_tall - 1.4 - $r2_w / 2.0}]
 
 set x2 [expr {$width - $clear - $wide2}]
 set x3 $x2
@@ -146,22 +145,20 @@ if {$col_r1 < max($x1 + $wide1, $x2 + $wide2, $x3 + $wide3) + 0.85} {
 # T arms R1a and R1b
 # ---------------------------------------------------------------------------
 
-switched_t::put R1 sky130_fd_pr__res_generic_po 90 $t_x 0 \
-    w $r1_w l $r1_l nx $r1_m m 2 roverlap 1 guard 0
+# The straps stay straight, because every bend would leave the extracted
+# length in doubt by 2 w, more than LVS allows. Side by side, with the
+# current going down one and up the other, they close only a narrow slot.
+island::rect rmetal1 [lindex $arm_a 0] $arm_bot [lindex $arm_a 1] -$line
+island::rect rmetal1 [lindex $arm_b 0] $arm_bot [lindex $arm_b 1] -$line
 
-# In and out columns: metal 1 joins every row's pads, and the stack up to
-# metal 4 covers the middle half of the column only. Every metal layer along
-# a whole column adds about 1.7 fF of fringe to substrate, and the outer rows
-# lose only 0.01 to 0.02 ohm on metal 1.
-set stack_half [expr {max($line, $t_half / 2.0)}]
-foreach pad [list $in_pad $out_pad] {
-    island::rect m1 [lindex $pad 0] -$pad_half [lindex $pad 1] $pad_half
-    island::stack [lindex $pad 0] -$stack_half [lindex $pad 1] $stack_half 1 4
-}
+# Landings under the line, the full height of it to keep the vias' share
+# of the arm resistance small
+island::stack [expr {[lindex $arm_a 1] - $landing}] -$line [lindex $arm_a 1] $line 1 4
+island::stack [lindex $arm_b 0] -$line [expr {[lindex $arm_b 0] + $landing}] $line 1 4
 
-# T node column over the shared pads, as wide as they are
-island::rect m1 [lindex $tee_pad 0] -$pad_half [lindex $tee_pad 1] $pad_half
-island::net tee metal1 $t_x 0
+# T node across the lower ends
+island::rect m1 [lindex $arm_a 0] $tee_bot [lindex $arm_b 1] $arm_bot
+island::net tee metal1 $t_x [expr {($tee_bot + $arm_bot) / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Series switch M1, RWB and the RF line
@@ -173,20 +170,21 @@ lassign [dict get $m1 source] sx1 sy1 sx2 sy2
 island::strap [dict get $m1 drain]
 island::strap [dict get $m1 source]
 
-# RWB rises from the in column to the drain collector
-set rwb_x2 [expr {max([lindex $in_pad 1], $dx2)}]
+# In line to the R1a landing, and RWB from its upper edge to the drain
+# collector
+set rwb_x2 $dx2
 set rwb_x1 [expr {$rwb_x2 - $rwb_w}]
-island::rect metal4 0 -$line $rwb_x2 $line
-island::rect metal4 $rwb_x1 [expr {$line - 1.0}] $rwb_x2 $pad_half
-island::rect rmetal4 $rwb_x1 $pad_half $rwb_x2 $dy1
+island::rect metal4 0 -$line [lindex $arm_a 1] $line
+island::rect rmetal4 $rwb_x1 $line $rwb_x2 $dy1
 island::rect metal4 $rwb_x1 $dy1 $rwb_x2 [expr {$dy1 + 1.0}]
 island::net in_strap metal4 $dx1 [expr {$dy1 + 0.5}]
-set rwb_drawn [expr {$dy1 - $pad_half}]
+set rwb_drawn [expr {$dy1 - $line}]
 
-# Out lane from the source collector down to the out column and the line
-set lane_x1 [lindex $out_pad 0]
+# Out line from the R1b landing, and the out lane down to it from the
+# source collector
+set lane_x1 [expr {$sx2 - $rwb_w}]
 island::rect metal4 $lane_x1 [expr {$line - 1.0}] $sx2 [expr {$sy1 + 1.0}]
-island::rect metal4 $lane_x1 -$line $width $line
+island::rect metal4 [lindex $arm_b 0] -$line $width $line
 
 # ---------------------------------------------------------------------------
 # Bias of M1
@@ -226,22 +224,23 @@ switched_t::put Cph sky130_fd_pr__cap_mim_m3_1 0 $cph_x $cph_y w $cph_w l $cph_w
 set cph_x1 [expr {$cph_x - $cph_wide / 2.0}]
 set cph_x2 [expr {$cph_x + $cph_wide / 2.0}]
 
-set r2_x1 [expr {max(0.6, min([lindex $drop 0] - 0.0225, $vss_x - 0.6 - $r2_len))}]
+set r2_x1 [expr {max(0.6, min([lindex $drop 0] - 0.06, $vss_x - 0.6 - $r2_len))}]
 set r2_x  [expr {$r2_x1 + $r2_len / 2.0}]
-switched_t::put R2 sky130_fd_pr__res_generic_po 90 $r2_x $r2_y w $r2_w l $r2_l guard 0
-set r2_tee [list [expr {$r2_x1 + 0.0225}] [expr {$r2_x1 + 2.1275}]]
-set r2_arm [list [expr {$r2_x1 + $r2_len - 2.1275}] [expr {$r2_x1 + $r2_len - 0.0225}]]
+switched_t::put R2 sky130_fd_pr__res_high_po_5p73 90 $r2_x $r2_y w $r2_w l $r2_l nx 1 guard 0
+set r2_tee [list [expr {$r2_x1 + 0.06}] [expr {$r2_x1 + 2.105}]]
+set r2_arm [list [expr {$r2_x1 + $r2_len - 2.105}] [expr {$r2_x1 + $r2_len - 0.06}]]
 
-# R2 ends short of the trunks, and its arm pad is stacked clear of them
+# R2 ends short of the trunks, and the middle of its arm head is stacked
+# clear of them
 set r2_via [list [lindex $r2_arm 0] [expr {min([lindex $r2_arm 1], $vss_x - 0.6)}]]
-island::stack [lindex $r2_via 0] [expr {$r2_y - $r2_half}] [lindex $r2_via 1] [expr {$r2_y + $r2_half}] 1 4
+island::stack [lindex $r2_via 0] [expr {$r2_y - 1.0}] [lindex $r2_via 1] [expr {$r2_y + 1.0}] 1 4
 
-# T node down from the bottom shared pad to R2's T pad on metal 1, which
-# needs no via arrays on the small poly pads, and up to metal 4 beside Cph
-# only for its top plate
-island::rect m1 [lindex $drop 0] [expr {$r2_y - $r2_half}] [lindex $drop 1] -$pad_half
-island::rect m1 [expr {min([lindex $r2_tee 0], [lindex $drop 0])}] [expr {$r2_y - 0.5}] \
-    [expr {max([lindex $r2_tee 1], [lindex $drop 1])}] [expr {$r2_y + 0.5}]
+# T node down to the upper part of R2's T head on metal 1, and up to
+# metal 4 beside Cph only for its top plate
+set r2_reach [expr {$r2_y + $r2_half - 1.0}]
+island::rect m1 [lindex $drop 0] $r2_reach [lindex $drop 1] $tee_bot
+island::rect m1 [expr {min([lindex $r2_tee 0], [lindex $drop 0])}] $r2_reach \
+    [expr {max([lindex $r2_tee 1], [lindex $drop 1])}] [expr {$r2_y + $r2_half}]
 island::stack [lindex $drop 0] [expr {$cph_y - 0.7}] [lindex $drop 1] [expr {$cph_y + 0.7}] 1 4
 island::rect metal4 [lindex $drop 1] [expr {$cph_y - 0.5}] [expr {$cph_x1 + 0.6}] [expr {$cph_y + 0.5}]
 
@@ -364,6 +363,9 @@ island::pin out metal4 [expr {$width - 0.5}] -$line $width $line
 island::pin sh  metal2 [expr {$sh_x - 0.2}] [expr {$top - 0.5}] [expr {$sh_x + 0.2}] $top
 island::pin vdd metal2 [expr {$vdd_x - 0.2}] [expr {$top - 0.5}] [expr {$vdd_x + 0.2}] $top
 
+foreach name {R1a R1b} {
+    puts [format "%s %s w=%.3f l=%.3f" $cell $name $r1_w [expr {-$line - $arm_bot}]]
+}
 puts [format "%s RWB w=%.3f l=%.3f" $cell $rwb_w $rwb_drawn]
 puts [format "%s RWS w=%.3f l=%.3f" $cell $rws_w $rws_drawn]
 

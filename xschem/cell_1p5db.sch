@@ -22,29 +22,27 @@ C {iopin.sym} -590 -250 0 0 {name=p10 lab=dnw2}
 C {iopin.sym} -590 -220 0 0 {name=p11 lab=pw3}
 C {iopin.sym} -590 -190 0 0 {name=p12 lab=dnw3}
 T {series path} -320 -560 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_generic_po.sym} -300 -440 0 0 {name=R1a
-W=2
-L=2.015
-model=res_generic_po
-spiceprefix=X
-mult=10}
+C {sky130_fd_pr/res_generic_m1.sym} -300 -440 0 0 {name=R1a
+W=1
+L=36.20
+model=res_generic_m1
+mult=1}
 N -300 -470 -300 -490 {lab=in}
 C {lab_pin.sym} -300 -490 0 0 {name=l1 sig_type=std_logic lab=in}
 N -300 -410 -300 -390 {lab=tee}
 C {lab_pin.sym} -300 -390 0 0 {name=l2 sig_type=std_logic lab=tee}
-C {sky130_fd_pr/res_generic_po.sym} -60 -440 0 0 {name=R1b
-W=2
-L=2.015
-model=res_generic_po
-spiceprefix=X
-mult=10}
+C {sky130_fd_pr/res_generic_m1.sym} -60 -440 0 0 {name=R1b
+W=1
+L=36.20
+model=res_generic_m1
+mult=1}
 N -60 -470 -60 -490 {lab=tee}
 C {lab_pin.sym} -60 -490 0 0 {name=l3 sig_type=std_logic lab=tee}
 N -60 -410 -60 -390 {lab=out}
 C {lab_pin.sym} -60 -390 0 0 {name=l4 sig_type=std_logic lab=out}
-T {R1a, R1b: 5.0 ohm arms, ten segments
-in parallel. Every step resistor uses
-segments of the same 2 um width.} -320 -365 0 0 0.2 0.2 {}
+T {R1a, R1b: 4.53 ohm metal-1 straps, 1 um
+wide for 45 mA rms at +20 dBm. Poly arms
+this low would be mostly contact heads.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
 L=0.15
 W=210
@@ -65,22 +63,22 @@ N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 42 x 5 um. Ron of 3.7 ohm across
-10 ohm of arms, about 0.23 dB of
+9.1 ohm of arms, about 0.23 dB of
 reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_generic_po.sym} -300 -160 0 0 {name=R2
-W=2
-L=8.00
-model=res_generic_po
+C {sky130_fd_pr/res_high_po_5p73.sym} -300 -160 0 0 {name=R2
+L=2.12
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -300 -190 -300 -210 {lab=tee}
 C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
-T {R2: 198 ohm. With about 20 ohm of stack
-Ron it sets the step, centred on the
-extracted cascade between the corners.} -320 -85 0 0 0.2 0.2 {}
+C {lab_pin.sym} -320 -160 0 0 {name=l9 sig_type=std_logic lab=vss}
+T {R2: 192.8 ohm, one segment whose model
+carries its heads. With about 20 ohm of
+stack Ron it sets the step.} -320 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=4.01 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}

@@ -26,26 +26,31 @@ C {iopin.sym} -1300 -520 0 0 {name=p_pw4 lab=pw4}
 C {iopin.sym} -1300 -480 0 0 {name=p_dnw4 lab=dnw4}
 T {Bridged-T network} -950 -1080 0 0 0.40 0.40 {}
 L 4 -950 -1055 1050 -1055 {}
-C {sky130_fd_pr/res_generic_po.sym} -900 -950 0 0 {name=RA1 W=4 L=4.09 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -900 -980 3 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} -900 -920 1 0 {name=l2 sig_type=std_logic lab=t}
-T {50 ohm arm. RA, RB and RS are all 4 um wide
-so that their ratios track.} -860 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -500 -950 0 0 {name=RA2 W=4 L=4.09 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -500 -980 3 0 {name=l3 sig_type=std_logic lab=t}
-C {lab_pin.sym} -500 -920 1 0 {name=l4 sig_type=std_logic lab=out}
-T {50 ohm arm} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} -100 -950 0 0 {name=RB W=4 L=5.20 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} -100 -980 3 0 {name=l5 sig_type=std_logic lab=in}
-C {lab_pin.sym} -100 -920 1 0 {name=l6 sig_type=std_logic lab=out}
-T {63.6 ohm bridge, above the ideal 49.8 ohm to
-cover the reference-state loss. Centred on the
-extracted cascade between the corners.} -60 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_po.sym} 300 -950 0 0 {name=RS W=4 L=3.18 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -980 3 0 {name=l7 sig_type=std_logic lab=t}
-C {lab_pin.sym} 300 -920 1 0 {name=l8 sig_type=std_logic lab=a}
-T {38.9 ohm, matched to the bridge, less the
-7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 -950 0 0 {name=RA1 L=1.32 model=res_high_po_5p73 spiceprefix=X mult=3}
+C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in}
+C {lab_pin.sym} -900 -920 1 0 {name=l_ra1_m sig_type=std_logic lab=t}
+C {lab_pin.sym} -920 -950 0 0 {name=l_ra1_b sig_type=std_logic lab=vss}
+T {49.3 ohm arm, 3 x 1.32 um. Every step resistor
+is res_high_po_5p73, whose model carries its
+contact heads, in the fewest segments that
+keep each 0.5 um or longer.} -860 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -500 -950 0 0 {name=RA2 L=1.32 model=res_high_po_5p73 spiceprefix=X mult=3}
+C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
+C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out}
+C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
+T {As RA1} -460 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.93 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in}
+C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out}
+C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
+T {62.7 ohm bridge, 2 x 0.93 um. Above the ideal
+49.8 ohm to cover the reference-state loss.} -60 -980 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=0.74 model=res_high_po_5p73 spiceprefix=X mult=3}
+C {lab_pin.sym} 300 -980 3 0 {name=l_rs_p sig_type=std_logic lab=t}
+C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a}
+C {lab_pin.sym} 280 -950 0 0 {name=l_rs_b sig_type=std_logic lab=vss}
+T {38.3 ohm, 3 x 0.74 um, matched to the bridge,
+less the 7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=7.44 L=7.44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
