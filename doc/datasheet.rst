@@ -13,7 +13,7 @@ crustep 4-bit digital step attenuator
 
 crustep is a 4-bit digital step attenuator for the receive channel of an S-band beamformer core chip. It gives 0 to 11.25 dB in 0.75 dB steps from 2.7 to 3.5 GHz, on SKY130 at 1.62 to 1.98 V and -40 to 85 C, and draws no DC current in its RF path. Its main figure is the RMS attenuation error over all sixteen states, referred to the measured state 0000, untrimmed.
 
-The RF path is a cascade of four cells, each matched to 50 ohm in both of its states. The 6 dB and 3 dB cells are bridged T cells, and the 1.5 dB and 0.75 dB cells are switched T cells. A MIM capacitor across the shunt resistor of every cell compensates the phase of the attenuation state. Every switch is a floating-body nfet_01v8 in its own p-well over its own deep n-well island. Its gate, body and island are fed through res_xhigh_po resistors, so the junctions follow the RF swing and compression moves up. Every shunt arm is a stack of two switches. Every RF node sits at 0 V through 20 kohm, so the RF pins may be AC-coupled.
+The RF path is a cascade of four cells, each matched to 50 ohm in both of its states. The 6 dB and 3 dB cells are bridged T cells, and the 1.5 dB and 0.75 dB cells are switched T cells. A MIM capacitor across the shunt resistor of every cell compensates the phase of the attenuation state. The step resistors are groups of res_high_po segments, and the arms of the switched T cells are metal-1 resistors, so the PDK's models carry their contacts. Every switch is a floating-body nfet_01v8 in its own p-well over its own deep n-well island. Its gate, body and island are fed through res_xhigh_po resistors, so the junctions follow the RF swing and compression moves up. Every shunt arm is a stack of two switches. Every RF node sits at 0 V through 20 kohm, so the RF pins may be AC-coupled.
 
 The control word arrives on a serial bus. A serial-to-parallel converter (crustep_spi) holds it, and a driver of eight inverter pairs switches the gates between 0 V and VDD. SDO chains the bus on to a 5-bit phase shifter.
 
@@ -173,26 +173,24 @@ Every figure below names its netlist and one of the runs in the following table.
      - Netlists
    * - R1
      - ``signoff run signoff/crustep.toml``, SIGNOFF PASS
-     - 0812a01
+     - 980feaa
      - Extracted cells, driver schematic, converter RTL
    * - R2
      - ``make plots``, which runs ``signoff sim signoff/crustep.toml sparam --corner C --samples 0`` at each corner
-     - ffe61a4
+     - 980feaa
      - Extracted cells, driver schematic
    * - R3
      - ``make compression``
-     - ffe61a4
+     - 980feaa
      - Extracted cells, driver schematic
    * - R4
      - ``make sweep``
-     - 0812a01
+     - 980feaa
      - Model, fitted to each extracted cell alone
    * - R5
      - ``signoff run signoff/rf_core.toml``, SIGNOFF PASS
-     - ffe61a4
+     - 980feaa
      - Drawn layout of rf_core
-
-The cells have not changed since commit f9c73f9, so every transistor figure of run R1 equals that of the earlier sign-off run on that commit.
 
 5.2 Results
 -----------
@@ -214,16 +212,16 @@ The results at every corner are given in the following table, with the specifica
      - Run
    * - RMS attenuation error, 16 states, worst over 2.7 to 3.5 GHz
      - 0.5
-     - 0.128
-     - 0.178
-     - 0.174
-     - 0.199
+     - 0.089
+     - 0.120
+     - 0.202
+     - 0.197
      - dB
      - Extracted
      - R1
    * - RMS attenuation error, 20 mismatch samples at tt, worst sample
      - 0.5
-     - 0.254
+     - 0.120
      -
      -
      -
@@ -232,37 +230,37 @@ The results at every corner are given in the following table, with the specifica
      - R1
    * - RMS phase error, 16 states, worst over the band
      - 7
-     - 3.83
-     - 3.21
-     - 3.21
-     - 4.44
+     - 4.14
+     - 3.58
+     - 3.75
+     - 4.80
      - deg
      - Extracted
      - R1
    * - Insertion loss, state 0000, 3.5 GHz
      - 7
-     - 2.26
-     - 2.31
-     - 2.73
-     - 2.37
+     - 2.24
+     - 2.29
+     - 2.75
+     - 2.34
      - dB
      - Extracted
      - R1
    * - Worst S11, all states, band
      - -10
-     - -11.22
-     - -10.88
-     - -10.95
-     - -11.75
+     - -11.23
+     - -10.81
+     - -10.75
+     - -11.83
      - dB
      - Extracted
      - R1
    * - Worst S22, all states, band
      - -10
-     - -11.10
-     - -10.80
-     - -10.76
-     - -11.48
+     - -11.45
+     - -11.00
+     - -11.08
+     - -12.00
      - dB
      - Extracted
      - R1
@@ -286,19 +284,19 @@ The results at every corner are given in the following table, with the specifica
      - R1
    * - Attenuation error 100 ns after LE, worst transition
      - 0.2
-     - 0.0001
-     - 0.0003
      - 0.0002
      - 0.0000
+     - 0.0004
+     - 0.0001
      - dB
      - Extracted
      - R1
    * - Worst step error of the codes loaded over the bus, 3.1 GHz
      - 0.375
-     - 0.145
-     - 0.227
-     - 0.207
-     - 0.213
+     - 0.069
+     - 0.205
+     - 0.199
+     - 0.216
      - dB
      - Extracted
      - R1
@@ -313,28 +311,28 @@ The results at every corner are given in the following table, with the specifica
      - R1
    * - Model against the extracted core, 16 states, 3.1 GHz
      - 0.2
-     - 0.0014
-     - 0.0014
-     - 0.0035
-     - 0.0030
+     - 0.0016
+     - 0.0016
+     - 0.0029
+     - 0.0027
      - dB
      - Model
      - R1
    * - RMS attenuation error of the model, band and -40 to 85 C
      - 0.5
-     - 0.331
-     - 0.177
-     - 0.177
-     - 0.490
+     - 0.210
+     - 0.197
+     - 0.197
+     - 0.347
      - dB
      - Model
      - R1
 
-The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.15 dB at most, so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.061 to 0.254 dB. The static current is held at tt only, as the specification states it.
+The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.15 dB at most, so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.072 to 0.120 dB. The static current is held at tt only, as the specification states it.
 
-The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic. The model's RMS error at ff_hot has its worst at -40 C, which that corner's process and supply reach only outside the locked corners, and it is 0.010 dB inside the limit there.
+The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic. The model's RMS error at ff_hot has its worst at -40 C, which that corner's process and supply reach only outside the locked corners, and it is 0.153 dB inside the limit there.
 
-Two findings of the design review stay open and are not covered by these figures. The contact heads of the step resistors are carried by neither the PDK's model nor the capacitance-only extraction, so a silicon step can be larger than simulated. At ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error of the extracted cells is 0.572 dB.
+Every step resistor is a PDK device whose model carries its contact heads, so the heads are in every figure. The metal of the branches beyond the drawn straps is not extracted, and it is estimated in the design notes on wiring resistance. Outside the locked corners, the crossings of benches/crossings.toml (ff and ss at the other supply and temperature ends, and ff at -40 C and 1.98 V with the resistors high) give at most 0.445 dB of RMS attenuation error on the extracted cells (``make crossings`` on commit 980feaa, design notes on the crossing corners).
 
 5.3 Converter
 -------------
@@ -401,25 +399,25 @@ Run R3 carries the stepped 3.1 GHz carrier past +18 dBm in 1 dB steps, in states
      - ff_hot, 0000
      - ff_hot, 1111
    * - Power at which a switch reaches 1.8 V (dBm)
-     - 20.9
+     - 21.0
      - 24.7
      - 21.3
-     - 25.4
+     - 25.7
    * - Input P1dB (dBm)
-     - >20.9
+     - >21.0
      - >24.7
      - >21.3
-     - >25.4
+     - >25.7
    * - Gain change at the last power below the rating (dB)
      - -0.22
-     - +0.23
-     - -0.42
-     - +0.32
+     - +0.22
+     - -0.43
+     - +0.29
    * - Off-switch junctions start to conduct (dBm)
-     - 16.4
-     - 18.6
-     - 14.0
-     - 16.8
+     - 16.5
+     - 18.7
+     - 14.1
+     - 17.1
 
 No state moves by 1 dB below the rating, so every P1dB is a bound set by the devices' rating. State 0000 compresses, and the top switch of the 6 dB shunt stack reaches 1.8 V first. State 1111 expands, because the off series stack of the 6 dB cell starts to conduct across its bridge, and its top switch reaches 1.8 V first. The junction onset is where the mean level of the p-well of an off switch has moved by 10 mV, which takes a DC current rectified by its junctions. The gates of the on switches carry the supply plus up to 0.2 V of carrier and are not counted in the rating. The definitions, the schematic comparison and the gate voltages are in the design notes on compression.
 
@@ -445,17 +443,17 @@ The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz (run R4, model)
      - ss_hot
      - ff_hot
    * - Worst RMS attenuation error over the band (dB)
-     - 0.331
-     - 0.177
-     - 0.177
-     - 0.490
+     - 0.210
+     - 0.197
+     - 0.197
+     - 0.347
    * - At temperature (C)
      - -40
-     - -40
-     - -40
+     - 85
+     - 85
      - -40
 
-The sweep runs at each corner's process and supply. Every corner reaches its worst at -40 C and 2.7 GHz, where Ron is least, and ff_hot is 0.010 dB inside the limit there. Each corner is fitted at its own temperature and at -40 C (ss_cold at 85 C), so the worst case is fitted. At tt the 85 C end is extrapolated, and there the model reads 0.029 dB above the extracted cells (design notes on the model sweep).
+The sweep runs at each corner's process and supply. Each corner reaches its worst at an edge of the band and of the temperature range, at 2.7 GHz when cold (tt and ff_hot, where Ron is least) and at 3.5 GHz when hot (ss_cold and ss_hot), and ff_hot is 0.153 dB inside the limit. Each corner is fitted at its own temperature and at -40 C (ss_cold at 85 C), so every worst case is fitted. At tt the 85 C end is extrapolated, and there the model reads 0.022 dB above the extracted cells (design notes on the model sweep).
 
 .. image:: model_sweep.png
    :width: 90%
@@ -465,31 +463,36 @@ Worst RMS attenuation error over the band against temperature at each corner's p
 9. Layout
 =========
 
-The RF core (rf_core) is drawn in Magic. Run R5 found no DRC error in Magic's full rules or the PDK's KLayout deck, and an LVS match in netgen of 92 devices and 41 ports, and its own row, the RMS attenuation error of the core alone between 50 ohm ports, held at every corner. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 150.5 by 117.2 um over all layers (17,630 um2). The pads and the driver and converter are not drawn.
+The RF core (rf_core) is drawn in Magic. Run R5 found no DRC error in Magic's full rules or the PDK's KLayout deck, and an LVS match in netgen of 92 devices and 41 ports, and its own row, the RMS attenuation error of the core alone between 50 ohm ports, held at every corner. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 153.6 by 139.7 um over all layers (21,456 um2). The pads and the driver and converter are not drawn.
 
 .. image:: rf_core.png
    :width: 90%
 
-Metal layers and deep n-well of rf_core (doc/rf_core.png, made by scripts/layout_png.py from build/layout/rf_core.gds of commit ffe61a4 through make plots, drawn layout).
+Metal layers and deep n-well of rf_core (doc/rf_core.png, made by scripts/layout_png.py from build/layout/rf_core.gds of commit 980feaa through make plots, drawn layout).
 
-The drawn cells are listed in the following table, with the bounding box of each cell over all layers and the width of its switches.
+The drawn cells are listed in the following table, with the bounding box of each cell over all layers, the width of its switches and its step resistors. Every step resistor is a PDK device whose model carries its contact heads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 18 16 30 36
 
    * - Cell
      - Size (um)
      - Switches (um)
+     - Step resistors
    * - cell_6db
-     - 48.5 x 76.6
+     - 52.1 x 83.9
      - Series 2 x 255, shunt 2 x 165
+     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 2 x 0.93 um, shunt 3 x 0.74 um
    * - cell_3db
-     - 43.4 x 70.7
+     - 42.9 x 70.3
      - Series 240, shunt 210 and 135
+     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 5 x 0.94 um, shunt 2 x 2.26 um
    * - cell_1p5db
-     - 25.7 x 102.2
+     - 25.7 x 132.4
      - Series 210, shunt 85 and 75
+     - Arms res_generic_m1, 1 x 36.20 um. Shunt res_high_po_5p73, 2.12 um
    * - cell_0p75db
-     - 23.8 x 109.9
+     - 23.8 x 115.6
      - Series 165, shunt 45 and 45
+     - Arms res_generic_m1, 1 x 20.24 um. Shunt res_high_po_5p73, 4.67 um

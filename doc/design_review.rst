@@ -41,7 +41,7 @@ The architecture was reviewed against the specification before any design work. 
      - Ron at ss, 85 C and 1.62 V is about 1.5 times typical, outside the first locked corners, and put code 1111 0.5 to 0.65 dB short.
      - High
      - Corner ss_hot is locked. Each cell's step is centred between the Ron extremes of the locked corners.
-     - Every row at ss_hot in CI. The least-Ron crossing run at ff, -40 C, 1.98 V is pending.
+     - Every row at ss_hot in CI. make crossings runs the least-Ron crossings at ff, -40 C, 1.98 V outside CI (doc/notes/crossings.md).
    * - DR5
      - The off stack at the T node and the switch across the bridge shifted the bridged-T cells by 4.1 and 2.1 deg at 3.5 GHz.
      - Medium
@@ -110,12 +110,12 @@ The third review read the netlists and the sixteen Touchstone files of the first
    * - R1
      - The reference-state match had no room for layout: -10.9 dB at ss_cold on the schematic, and -7.97 dB once three cells were drawn and extracted, because the cells' capacitive reflections add almost in phase and drawing added RF-node metal, strap metal and well capacitance.
      - High
-     - Every switch at 0.6 times its width with the MIMs following, cells redrawn for low RF-node capacitance, bottom plates on the inner nodes, and the steps centred again on the extracted cascade. The extracted worst is -10.76 dB (S22, ss_hot). The schematic aim of -13 dB is reached only without wire loads (-14.7 dB), so the extracted figure is the one that gates.
+     - Every switch at 0.6 times its width with the MIMs following, cells redrawn for low RF-node capacitance, bottom plates on the inner nodes, and the steps centred again on the extracted cascade. The extracted worst is -10.75 dB (S11, ss_hot, signoff run on commit 980feaa). The schematic aim of -13 dB is reached only without wire loads (-14.7 dB), so the extracted figure is the one that gates.
      - Rows s11 and s22 on the extracted cells at every corner. doc/notes/match.md.
    * - R2
      - Ideal wire capacitors fail LVS, and the capacitance-only extraction dropped the branch metal that moved code 1111 by 0.29 dB.
      - Medium
-     - The wire capacitors left the cells and rf_core. RWB and RWS are the drawn metal-4 straps with the rm4 marker, kept by LVS and the extraction. The line loads of rf_core come from its extraction and sit in crustep_rf (1.2 and 1.1 fF at the ports). The unextracted branch metal is estimated and listed (branch_metal in signoff/pending).
+     - The wire capacitors left the cells and rf_core. RWB and RWS are the drawn metal-4 straps with the rm4 marker, kept by LVS and the extraction. The line loads of rf_core come from its extraction and sit in crustep_rf (1.2 and 1.1 fF at the ports). The unextracted branch metal is estimated, and the estimate stands in for the resistance extraction that signoff cannot run (tool_rc_extraction in signoff/pending, doc/notes/wiring_resistance.md).
      - LVS of every cell and of rf_core, and every row on the extracted cells.
    * - R3
      - The island diode areas in crustep_rf were planning estimates.
@@ -145,8 +145,8 @@ The third review read the netlists and the sixteen Touchstone files of the first
    * - R8
      - Extending the compression sweep until the gain moves 1 dB would pass +22 dBm, where an off switch sees more than its 1.8 V rating and ngspice's figure means nothing.
      - Medium
-     - make compression carries the stepped carrier past +18 dBm in 1 dB steps at tt and ff_hot, in states 0000 and 1111, and stops where the peak drain-source voltage of any switch, or the gate voltage of an off switch, passes 1.8 V. No state moved 1 dB below that power, so P1dB is given as above 20.9 dBm (0000) and above 24.7 dBm (1111) at tt, and above 21.3 and 25.4 dBm at ff_hot, limited by the rating. The off switches' junctions start to conduct from +14.0 dBm (ff_hot, 0000).
-     - make compression on commit ffe61a4, extracted cells. doc/notes/compression.md and the datasheet's compression section.
+     - make compression carries the stepped carrier past +18 dBm in 1 dB steps at tt and ff_hot, in states 0000 and 1111, and stops where the peak drain-source voltage of any switch, or the gate voltage of an off switch, passes 1.8 V. No state moved 1 dB below that power, so P1dB is given as above 21.0 dBm (0000) and above 24.7 dBm (1111) at tt, and above 21.3 and 25.7 dBm at ff_hot, limited by the rating. The off switches' junctions start to conduct from +14.1 dBm (ff_hot, 0000).
+     - make compression on commit 980feaa, extracted cells. doc/notes/compression.md and the datasheet's compression section.
    * - R9
      - Magic extracts both island junctions as linear capacitance, which the plan said it did not, so the extracted cells count them twice beside the diodes of crustep_rf.
      - Medium
@@ -158,18 +158,18 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - The T, shunt-arm and stack-middle nodes of every cell are started at 0 V as well.
      - The operating-point check of every bench. doc/notes/operating_point.md.
    * - R11
-     - The step resistors are res_generic_po, whose model and extraction carry no head resistance. With heads of the size that Magic's resistance extraction gives, code 1111 read 15.17 dB at tt.
+     - The step resistors were res_generic_po, whose model and extraction carry no head resistance. With heads of the size that Magic's resistance extraction gives, code 1111 read 15.17 dB at tt.
      - High
-     - None drawn yet. The step resistors must be redesigned with their heads counted. Attempt 1 put res_high_po_5p73 segments and res_generic_m1 arms, whose models carry their contacts, into the netlists at the same values, and every sparam row held at every locked corner and crossing.
-     - Pending as poly_heads. doc/notes/poly_heads.md.
+     - Every step resistor is now drawn as a PDK device whose model carries its contacts: groups of res_high_po_5p73 segments in the bridged-T cells and for the switched-T shunt resistors, and res_generic_m1 straps for the switched-T arms. Attempt 1 put them into the netlists, and attempt 2 drew them, with the arms shortened to balance the crossings.
+     - Every row on the extracted cells at every corner (signoff run on commit 980feaa), make crossings. doc/notes/poly_heads.md.
    * - R12
-     - At the crossing ff, -40 C, 1.98 V with the resistors high, the RMS attenuation error is 0.572 dB, and code 1111 spans 1.5 dB over the crossings, because the narrower switches have a wider Ron spread.
+     - At the crossing ff, -40 C, 1.98 V with the resistors high, the RMS attenuation error was 0.572 dB, and code 1111 spanned 1.5 dB over the crossings, because the narrower switches have a wider Ron spread.
      - High
-     - None drawn yet. A centring can't cover the span, and wider switches give back the match. The resistor substitution of R11's attempt 1 read 0.467 dB at this crossing, so that redesign may close it.
-     - make crossings, doc/notes/crossings.md. Pending as crossing_ff_cold.
+     - A centring can't cover the span, and wider switches give back the match. The redrawn step resistors of R11 spread differently over the corners, and with the switched-T arms balanced between ss_hot_rclow and ff_cold_rchigh the worst crossing reads 0.445 dB.
+     - make crossings on commit 980feaa, doc/notes/crossings.md and doc/notes/centring.md.
    * - R13
-     - On the extracted cells the top switch of a stack takes up to 53.9% of the swing at +10 dBm (the 0.75 dB shunt stack at ff_hot, and 53.5% in the 6 dB series stack at tt), against the plan's 52%, because the drawn cells add unequal capacitance at the stack's nodes. The schematic gave 49.6% at worst.
+     - On the extracted cells the top switch of a stack takes up to 54.1% of the swing at +10 dBm (the 0.75 dB shunt stack at ff_hot, and 53.9% in the 6 dB series stack at ff_hot), against the plan's 52%, because the drawn cells add unequal capacitance at the stack's nodes. The schematic gave 49.6% at worst.
      - Low
-     - Kept. The 52% target was set so that P1dB holds +12 dBm at ff_hot. On the extracted cells the worst off-switch Vgs at +10 dBm is 0.274 V, the junctions start to conduct at +14.0 dBm at the earliest, and the devices' rating, not compression, ends the sweep above +20.9 dBm.
-     - make stress on commit ffe61a4 (extracted cells), make compression. doc/notes/compression.md.
+     - Kept. The 52% target was set so that P1dB holds +12 dBm at ff_hot. On the extracted cells the worst off-switch Vgs at +10 dBm is 0.271 V, the junctions start to conduct at +14.1 dBm at the earliest, and the devices' rating, not compression, ends the sweep above +21.0 dBm.
+     - make stress on commit 980feaa (extracted cells), make compression. doc/notes/compression.md.
 

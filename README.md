@@ -24,35 +24,35 @@ SCLK SDI LE RST_N ─► crustep_spi (SV) ─► q[3:0], q_n[3:0] ─► driver 
 
 ## 2. Results
 
-The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The datasheet (doc/datasheet.rst) gives the full results, the code table and the plots. The figures below come from `signoff run signoff/crustep.toml` on commit 0812a01 (2026-12-20, 579 s on 8 cores), which ended SIGNOFF PASS with every planted fault caught. In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the transistor rows as schematic for that reason. The cells have not changed since commit f9c73f9, and every transistor figure equals that run's. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
+The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The datasheet (doc/datasheet.rst) gives the full results, the code table and the plots. The figures below come from `signoff run signoff/crustep.toml` on commit 980feaa (2026-12-21, 507 s on 8 cores), which ended SIGNOFF PASS with every planted fault caught. In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the transistor rows as schematic for that reason. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
 
 | Row | Limit | Schematic, worst corner | Extracted tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| RMS attenuation error (dB) | 0.5 | 0.125 | 0.128 | 0.178 | 0.174 | 0.199 |
-| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.176 | 0.061 to 0.254 | | | |
-| RMS phase variation (deg) | 7 | 2.06 | 3.83 | 3.21 | 3.21 | 4.44 |
-| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 2.32 | 2.26 | 2.31 | 2.73 | 2.37 |
-| Worst S11 (dB) | -10 | -10.9 | -11.22 | -10.88 | -10.95 | -11.75 |
-| Worst S22 (dB) | -10 | -11.2 | -11.10 | -10.80 | -10.76 | -11.48 |
+| RMS attenuation error (dB) | 0.5 | 0.125 | 0.089 | 0.120 | 0.202 | 0.197 |
+| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.176 | 0.072 to 0.120 | | | |
+| RMS phase variation (deg) | 7 | 2.06 | 4.14 | 3.58 | 3.75 | 4.80 |
+| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 2.32 | 2.24 | 2.29 | 2.75 | 2.34 |
+| Worst S11 (dB) | -10 | -10.9 | -11.23 | -10.81 | -10.75 | -11.83 |
+| Worst S22 (dB) | -10 | -11.2 | -11.45 | -11.00 | -11.08 | -12.00 |
 | Input P1dB, 0000 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
 | Input P1dB, 1111 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
-| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0001 | 0.0003 | 0.0002 | 0.0000 |
+| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0002 | 0.0000 | 0.0004 | 0.0001 |
 | Static current, driver and core (uA) | 1 | 0.0069 | 0.0069 | | | |
-| Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.145 | 0.227 | 0.207 | 0.213 |
-| Model against the extracted core, 3.1 GHz (dB) | 0.2 | | 0.0014 | 0.0014 | 0.0035 | 0.0030 |
-| Model RMS attenuation error, -40 to 85 C (dB) | 0.5 | | 0.331 | 0.177 | 0.177 | 0.490 |
+| Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.069 | 0.205 | 0.199 | 0.216 |
+| Model against the extracted core, 3.1 GHz (dB) | 0.2 | | 0.0016 | 0.0016 | 0.0029 | 0.0027 |
+| Model RMS attenuation error, -40 to 85 C (dB) | 0.5 | | 0.210 | 0.197 | 0.197 | 0.347 |
 
 The model rows come from the Verilog-A model (model/crustep.va), fitted at each corner to each extracted cell alone and compared with the extracted core's cascade (model/README.md). The converter's rows have no corner: its self-checking bench made 19,825 checks with no failure, the Icarus reset test left no unknown output, and the OpenROAD flow on sky130_fd_sc_hd routed it with no violation, with a worst setup slack of 0.771 ns and hold slack of 0.115 ns over the slow and fast libraries with a 5% derate (doc/notes/logic.md, doc/notes/flow.md).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margins are the match (S22 -10.76 dB at ss_hot) and the model's RMS error at ff_hot, whose worst lies at -40 C (0.490 dB). `make stress` on commit ffe61a4, on the extracted cells, gives a worst off-switch Vgs of 0.274 V and Vbs of 0.330 V at +10 dBm, and the top device of a stack takes 48.2 to 53.9% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S11 -10.75 dB at ss_hot). `make stress` on commit 980feaa, on the extracted cells, gives a worst off-switch Vgs of 0.271 V and Vbs of 0.327 V at +10 dBm, and the top device of a stack takes 47.9 to 54.1% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
 
-The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit ffe61a4 ended SIGNOFF PASS in 41 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.148 to 0.200 dB over the four corners (worst at ss_cold), and the planted missing deep n-well caught by LVS.
+The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit 980feaa ended SIGNOFF PASS in 44 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.109 to 0.176 dB over the four corners (worst at ss_hot), and the planted missing deep n-well caught by LVS.
 
-Two design findings stay open in signoff/pending, outside the locked rows. The step resistors' contact heads are carried by neither the kit's model nor the capacitance-only extraction, so the present sign-off can't see them, and with heads of the size that Magic's resistance extraction gives the steps would be far too large (doc/notes/poly_heads.md). A first attempt, with PDK devices whose models carry their heads substituted in the netlists, met every S-parameter row at every corner and crossing, and is not drawn yet. At the crossing of ff, -40 C and 1.98 V with the resistors high, outside the locked corners, the RMS attenuation error is 0.572 dB (doc/notes/crossings.md).
+Every step resistor is drawn as a PDK device whose model carries its contact heads: groups of res_high_po_5p73 segments, and metal-1 straps for the switched-T arms (doc/notes/poly_heads.md). At the four crossing corners of benches/crossings.toml, outside the locked corners, every row holds on the extracted cells, with an RMS attenuation error of 0.445 dB at worst (ff, -40 C, 1.98 V, resistors high, `make crossings` on commit 980feaa, doc/notes/crossings.md). signoff/pending lists the branch metal that no netlist carries, with its estimate, and facts about the tools.
 
 ## 3. Layout
 
-rf_core is 150.5 by 117.2 um over all layers (17,630 um2). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
+rf_core is 153.6 by 139.7 um over all layers (21,456 um2). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
 
 ![rf_core](doc/rf_core.png)
 
@@ -101,21 +101,21 @@ The converter shifts SDI in on the rising edge of SCLK, most significant bit fir
 
 Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. The model, logic and flow benches are commands (model/model_bench.tcl, rtl/tb_logic.tcl, flow/run.tcl), and scripts/sparam_crosscheck.py recomputes the sparam bench's RMS errors from the same Touchstone files with scikit-rf and fails the run when they differ from the Tcl figures by more than 0.001. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, keeping every capacitor. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
 
-The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt` on commit e937fe3, one bench after another on the extracted cells. The schematic times are from the same command on commit fe34d44, before the core was drawn.
+The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt` on commit 980feaa, one bench after another on the extracted cells. The schematic times are from the same command on commit fe34d44, before the core was drawn.
 
 | Bench | Content | Extracted | Schematic |
 |---|---|---|---|
-| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 24 s | 9 s |
-| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 243 s | 107 s |
-| function | Eight codes loaded through the co-simulated converter, 970 ns | 254 s | 148 s |
-| settling | 0000 to 1111 and back through the converter, 602 ns | 186 s | 91 s |
+| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 41 s | 9 s |
+| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 304 s | 107 s |
+| function | Eight codes loaded through the co-simulated converter, 970 ns | 300 s | 148 s |
+| settling | 0000 to 1111 and back through the converter, 602 ns | 163 s | 91 s |
 | idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
-| core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 27 s | |
-| model | Each cell alone in both states at two temperatures, the fit, the model against the core, and the model's sweep (commit 0812a01) | 25 s | |
+| core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 25 s | |
+| model | Each cell alone in both states at two temperatures, the fit, the model against the core, and the model's sweep | 23 s | |
 | logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
 | flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
-The whole sign-off run of signoff/crustep.toml took 579 s on 8 cores on commit 0812a01, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 41 s on commit ffe61a4. The clean-clone run of .ci/run on commit 8d83532, with an empty HOME, took 611 s in all on 8 cores (604 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
+The whole sign-off run of signoff/crustep.toml took 507 s on 8 cores on commit 980feaa, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 44 s on the same commit. The clean-clone run of .ci/run on commit 8d83532, with an empty HOME, took 611 s in all on 8 cores (604 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
 
 ## 7. Repository
 

@@ -61,31 +61,31 @@ Any failed ngspice run, error line, false operating point, missing or unreadable
 
 ## 4. Results
 
-The figures below come from `signoff run signoff/crustep.toml` on commit 0812a01, which fitted the model to the extracted cells of that commit at every corner. The run time is that of `signoff sim signoff/crustep.toml model --corner tt` on the same files, on one thread.
+The figures below come from `signoff run signoff/crustep.toml` on commit 980feaa, which fitted the model to the extracted cells of that commit at every corner. The run time is that of `signoff sim signoff/crustep.toml model --corner tt` on the same commit, on one thread.
 
 | Corner | model_error_db | rms_atten_error_db (worst at) | fit_error_db |
 |---|---|---|---|
-| tt | 0.0014 | 0.3306 (-40 C) | 0.0014 |
-| ss_cold | 0.0014 | 0.1774 (-40 C) | 0.0022 |
-| ss_hot | 0.0035 | 0.1766 (-40 C) | 0.0027 |
-| ff_hot | 0.0030 | 0.4899 (-40 C) | 0.0023 |
+| tt | 0.0016 | 0.2098 (-40 C) | 0.0018 |
+| ss_cold | 0.0016 | 0.1967 (85 C) | 0.0032 |
+| ss_hot | 0.0029 | 0.1970 (85 C) | 0.0035 |
+| ff_hot | 0.0027 | 0.3470 (-40 C) | 0.0022 |
 
-A corner takes 25 s. The model meets the model_agreement limit of 0.2 dB with a margin of 0.196 dB or more and the model_rms_atten_error limit of 0.5 dB at every corner. At ff_hot the process and supply give 0.490 dB at -40 C, 0.010 dB inside the limit.
+A corner takes 23 s. The model meets the model_agreement limit of 0.2 dB with a margin of 0.197 dB or more and the model_rms_atten_error limit of 0.5 dB at every corner. At ff_hot the process and supply give 0.347 dB at -40 C, 0.153 dB inside the limit.
 
 ## 5. Validation
 
-Where the model's temperature matches one of the sign-off corners or crossings, the sparam bench on the extracted cells (with the driver from its schematic and pads and lines) gives an independent figure. The following table compares its RMS attenuation error with the model's at the same process, supply and passives. The extracted figures come from `signoff sim signoff/crustep.toml sparam --corner CORNER --samples 0`, from benches/crossings.toml for ff at -40 C, and for tt at -40 and 85 C from a configuration that adds those two corners to signoff/crustep.toml, all on commit 141082f, whose cells are those of 0812a01. The model figures come from the model bench and `make sweep` on commit 0812a01.
+Where the model's temperature matches one of the sign-off corners or crossings, the sparam bench on the extracted cells (with the driver from its schematic and pads and lines) gives an independent figure. The following table compares its RMS attenuation error with the model's at the same process, supply and passives. The extracted figures come from the sign-off run at the locked corners, from `make crossings` for ff at -40 C, and for tt at -40 and 85 C from `signoff sim CONFIG sparam --corner CORNER --samples 0` with a configuration that adds those two corners to signoff/crustep.toml, all on commit 980feaa. The model figures come from the model bench and `make sweep` on the same commit.
 
 | Process, supply, passives | Temperature (C) | Extracted (dB) | Model (dB) | Model corner, temperature |
 |---|---|---|---|---|
-| tt, 1.8 V, typical | 85 | 0.1113 | 0.1399 | tt, extrapolated |
-| tt, 1.8 V, typical | -40 | 0.3312 | 0.3306 | tt, fitted |
-| ss, 1.62 V, high | -40 | 0.1775 | 0.1774 | ss_cold, fitted |
-| ss, 1.62 V, high | 85 | 0.1742 | 0.1703 | ss_hot, fitted |
-| ff, 1.98 V, low | 85 | 0.1994 | 0.1964 | ff_hot, fitted |
-| ff, 1.98 V, low | -40 | 0.4913 | 0.4899 | ff_hot, fitted |
+| tt, 1.8 V, typical | 85 | 0.1183 | 0.1405 | tt, extrapolated |
+| tt, 1.8 V, typical | -40 | 0.2107 | 0.2098 | tt, fitted |
+| ss, 1.62 V, high | -40 | 0.1200 | 0.1195 | ss_cold, fitted |
+| ss, 1.62 V, high | 85 | 0.2018 | 0.1970 | ss_hot, fitted |
+| ff, 1.98 V, low | 85 | 0.1966 | 0.1927 | ff_hot, fitted |
+| ff, 1.98 V, low | -40 | 0.3484 | 0.3470 | ff_hot, fitted |
 
-At a fitted temperature the model is within 0.004 dB of the extracted attenuator. At tt the second fit is at -40 C, so 85 C lies 58 C outside both fits, and there the model reads 0.029 dB high because Ron does not follow a straight line in temperature that far. A first version fitted tt at 27 and 85 C and read 0.036 dB low at -40 C, the worst temperature, so the second fit moved to the cold end.
+At a fitted temperature the model is within 0.005 dB of the extracted attenuator. At tt the second fit is at -40 C, so 85 C lies 58 C outside both fits, and there the model reads 0.022 dB high because Ron does not follow a straight line in temperature that far. A first version fitted tt at 27 and 85 C and read 0.036 dB low at -40 C, the worst temperature, so the second fit moved to the cold end.
 
 ## 6. Files
 

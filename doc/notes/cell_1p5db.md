@@ -9,7 +9,7 @@ Design notes for the 1.5 dB switched T cell
 
 ## 1. Design
 
-cell_1p5db is a matched switched T. The 5.0 ohm arms R1a and R1b meet at the T node tee, and the series switch M1 (350 um) bypasses both in the reference state. The shunt arm from tee is R2 (235 ohm) with Cph (57 fF) across it, over the stack M2 (140 um) and M3 (120 um) with Ctop (21 fF) across M2. The arms are sized for a 1.74 dB T because the reference state itself loses 0.26 dB at tt, and R2 is reduced by the 12 ohm of on-stack Ron. The step is centred between ss_cold and ss_hot at 3.1 GHz. The cell figures in this note are from that first cut. In the cascade, R2 was later lowered to 222 ohm, and metal-4 wiring estimates RWB (0.4 ohm) and RWS (0.3 ohm) were added in series with the series switch and the shunt stack, so that code 1111 sits midway over the corners (see the notes on centring and on wiring resistance).
+cell_1p5db is a matched switched T. The 5.0 ohm arms R1a and R1b meet at the T node tee, and the series switch M1 (350 um) bypasses both in the reference state. The shunt arm from tee is R2 (235 ohm) with Cph (57 fF) across it, over the stack M2 (140 um) and M3 (120 um) with Ctop (21 fF) across M2. The arms are sized for a 1.74 dB T because the reference state itself loses 0.26 dB at tt, and R2 is reduced by the 12 ohm of on-stack Ron. The step is centred between ss_cold and ss_hot at 3.1 GHz. The cell figures in this note are from that first cut. In the cascade, R2 was later lowered to 222 ohm, and metal-4 wiring estimates RWB (0.4 ohm) and RWS (0.3 ohm) were added in series with the series switch and the shunt stack, so that code 1111 sits midway over the corners (see the notes on centring and on wiring resistance). The arms were later drawn as metal-1 straps and R2 as one res_high_po_5p73 segment, whose models carry their contacts, and the values given here are those of the cut before that (see the note on contact heads).
 
 The figures below come from the netlist of xschem/cell_1p5db.sch between 50 ohm ports, with the diodes of section 5 added. Steps and losses are at 3.1 GHz, the other rows are the worst over 2.7 to 3.5 GHz in both states.
 

@@ -9,7 +9,7 @@ Design notes for the 3 dB bridged-T cell
 
 ## 1. Design
 
-cell_3db is a bridged T with 50 ohm arms RA1 and RA2, a 23.1 ohm bridge RB across the series switch M1 (400 um), and a 113.2 ohm shunt RS with CPH (150 fF) over the stack M2 (350 um) and M3 (220 um). The step is centred between the highest and lowest of the four corners at 3.1 GHz. The cell figures in this note are from that first cut. In the cascade, RB was later raised to 23.9 ohm and RS lowered to 109.5 ohm, and metal-4 wiring estimates RWB (0.4 ohm) and RWS (0.3 ohm) were added in series with the series switch and the shunt stack, so that code 1111 sits midway over the corners (see the notes on centring and on wiring resistance). The figures below come from the schematic netlist with the pw2dn and ps2dn diodes of section 3 added.
+cell_3db is a bridged T with 50 ohm arms RA1 and RA2, a 23.1 ohm bridge RB across the series switch M1 (400 um), and a 113.2 ohm shunt RS with CPH (150 fF) over the stack M2 (350 um) and M3 (220 um). The step is centred between the highest and lowest of the four corners at 3.1 GHz. The cell figures in this note are from that first cut. In the cascade, RB was later raised to 23.9 ohm and RS lowered to 109.5 ohm, and metal-4 wiring estimates RWB (0.4 ohm) and RWS (0.3 ohm) were added in series with the series switch and the shunt stack, so that code 1111 sits midway over the corners (see the notes on centring and on wiring resistance). The figures below come from the schematic netlist with the pw2dn and ps2dn diodes of section 3 added. The step resistors were later drawn as groups of res_high_po_5p73 segments, whose model carries the contact heads, and the values given here are those of the cut before that (see the note on contact heads).
 
 ## 2. Failures met and their fixes
 

@@ -25,20 +25,20 @@ The gates of the on switches are excluded from the rating power. Each sits at th
 
 ## 2. Results on the extracted cells
 
-The figures below come from `make compression` on commit ffe61a4. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 9 min 45 s together. An earlier run of the same bench before it was committed (on commit 141082f) gave the same figures. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
+The figures below come from `make compression` on commit 980feaa, whose step resistors are PDK devices that carry their heads. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 12 min 22 s together. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
 
 | Figure | tt, 0000 | tt, 1111 | ff_hot, 0000 | ff_hot, 1111 |
 |---|---|---|---|---|
-| Small-signal gain at 0 dBm, source EMF to load (dB) | -8.137 | -19.526 | -8.261 | -19.294 |
-| Rating power (dBm) | 20.94 | 24.66 | 21.27 | 25.43 |
+| Small-signal gain at 0 dBm, source EMF to load (dB) | -8.124 | -19.438 | -8.234 | -19.305 |
+| Rating power (dBm) | 20.98 | 24.74 | 21.26 | 25.70 |
 | Switch that reaches 1.8 V first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
-| Gain change at the last step below the rating (dB) | -0.221 at 20 dBm | +0.226 at 24 dBm | -0.419 at 21 dBm | +0.318 at 25 dBm |
-| P1dB (dBm) | above 20.9, limited by the rating | above 24.7, limited by the rating | above 21.3, limited by the rating | above 25.4, limited by the rating |
-| Junction onset (dBm) | 16.4 | 18.6 | 14.0 | 16.8 |
+| Gain change at the last step below the rating (dB) | -0.218 at 20 dBm | +0.219 at 24 dBm | -0.430 at 21 dBm | +0.290 at 25 dBm |
+| P1dB (dBm) | above 21.0, limited by the rating | above 24.7, limited by the rating | above 21.3, limited by the rating | above 25.7, limited by the rating |
+| Junction onset (dBm) | 16.5 | 18.7 | 14.1 | 17.1 |
 | Switch whose p-well moves first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
-| Peak forward bias of its drain or source junction at the onset step (V) | 0.68 at 18 dBm | 0.65 at 19 dBm | 0.50 at 14 dBm | 0.55 at 18 dBm |
+| Largest forward bias of any off-switch drain or source junction at the onset step (V) | 0.68 at 18 dBm (cell_0p75db/M2) | 0.65 at 19 dBm (cell_6db/M1) | 0.56 at 16 dBm (cell_0p75db/M2) | 0.54 at 18 dBm (cell_6db/M1) |
 
-No state reaches a 1 dB move before the rating. State 0000 compresses, and the top switch of the 6 dB cell's shunt stack (M3) limits it. State 1111 expands, as the design review foresaw, because the off series stack of the 6 dB cell starts to conduct across the bridge. Its top switch (M1) limits it. The junctions of these two switches start to conduct 4.6 to 8.6 dB below the rating power, from +14.0 dBm at ff_hot in state 0000. The p-well to island junctions never conduct, because the islands sit at the supply. The least reverse bias over both runs was 0.35 V (tt, 1111, +25 dBm).
+No state reaches a 1 dB move before the rating. State 0000 compresses, and the top switch of the 6 dB cell's shunt stack (M3) limits it. State 1111 expands, as the design review foresaw, because the off series stack of the 6 dB cell starts to conduct across the bridge. Its top switch (M1) limits it. The junctions of these two switches start to conduct 4.4 to 8.7 dB below the rating power, from +14.1 dBm at ff_hot in state 0000. The p-well to island junctions never conduct, because the islands sit at the supply. The least reverse bias over both runs was 0.35 V (tt, 1111, +25 dBm).
 
 ## 3. Gate voltage of the on switches
 
@@ -46,12 +46,12 @@ The peak gate-to-channel voltage of the on switches, which section 1 leaves out 
 
 | Corner, state | At 0 dBm (V) | At the last step (V) |
 |---|---|---|
-| tt, 0000 | 1.813 | 1.901 at 21 dBm |
+| tt, 0000 | 1.812 | 1.899 at 21 dBm |
 | tt, 1111 | 1.808 | 1.949 at 25 dBm |
-| ff_hot, 0000 | 1.994 | 2.087 at 22 dBm |
-| ff_hot, 1111 | 1.990 | 2.188 at 26 dBm |
+| ff_hot, 0000 | 1.994 | 2.086 at 22 dBm |
+| ff_hot, 1111 | 1.990 | 2.194 at 26 dBm |
 
-The carrier adds about 0.1 V in state 0000, and 0.14 to 0.2 V in state 1111, to the supply across the gate oxide of the on switches.
+The carrier adds about 0.09 V in state 0000, and 0.14 to 0.2 V in state 1111, to the supply across the gate oxide of the on switches.
 
 ## 4. Schematic at tt
 
@@ -59,9 +59,9 @@ The same bench ran once on the schematic, `signoff sim signoff/crustep.toml comp
 
 | Figure | Schematic, 0000 | Schematic, 1111 | Extracted, 0000 | Extracted, 1111 |
 |---|---|---|---|---|
-| Small-signal gain at 0 dBm (dB) | -7.583 | -19.544 | -8.137 | -19.526 |
-| Rating power (dBm) | 21.14 | above 24 | 20.94 | 24.66 |
-| Gain change at 21 dBm (dB) | -0.393 | +0.044 | -0.312 | +0.067 |
-| Junction onset (dBm) | 17.1 | 20.2 | 16.4 | 18.6 |
+| Small-signal gain at 0 dBm (dB) | -7.583 | -19.544 | -8.124 | -19.438 |
+| Rating power (dBm) | 21.14 | above 24 | 20.98 | 24.74 |
+| Gain change at 21 dBm (dB) | -0.393 | +0.044 | -0.310 | +0.065 |
+| Junction onset (dBm) | 17.1 | 20.2 | 16.5 | 18.7 |
 
-On the extracted cells the rating power of state 0000 is 0.2 dB lower, and the junction onsets are 0.8 dB (0000) and 1.6 dB (1111) lower. Their stacks split less evenly. The stress bench at +10 dBm and tt gives the top switch of the 6 dB series stack 53.5% of the swing on the extracted cells (`make stress`, commit ffe61a4) against 47.5% on the schematic (`make stress` on commit 8f8b69b, when it ran on the schematic).
+On the extracted cells the rating power of state 0000 is 0.2 dB lower, and the junction onsets are 0.6 dB (0000) and 1.5 dB (1111) lower. Their stacks split less evenly. The stress bench at +10 dBm and tt gives the top switch of the 6 dB series stack 53.4% of the swing on the extracted cells (`make stress`, commit 980feaa) against 47.5% on the schematic (`make stress` on commit 8f8b69b, when it ran on the schematic). The schematic run predates the redrawn step resistors, so the two columns differ in those resistors as well as in the layout.

@@ -54,3 +54,5 @@ Insertion loss was 1.9 of the 7 dB allowed, so it was spent on the switches.
 The aim of -13 dB on the schematic before drawing was not used as the gate, because the extraction showed that the wire estimates of 5 to 8 fF a node were far too small. The schematic without wire loads reaches -14.7 dB at the new sizes, but the figure that is signed off is the extracted one, and it meets the specification's -10 dB with 0.76 dB of margin (S22 at ss_hot). The extracted core still counts the island junctions twice, once as Magic's linear well capacitance and once as the kit's diodes in crustep_rf, which makes these figures pessimistic by about half a decibel.
 
 Further room would need narrower switches again (each further step costs step accuracy over the corners, since the Ron spread grows as the switches shrink), shorter resistor heads, or compensating series inductance between the cells, which changes the architecture.
+
+After the step resistors were redrawn as PDK devices that carry their heads (doc/notes/poly_heads.md), the worst extracted match is S11 of -10.75 dB at ss_hot, and S22 of -11.00 dB at ss_cold (`signoff run signoff/crustep.toml` on commit 980feaa).

@@ -27,7 +27,7 @@ If the heads are as large as Magic's extraction says, the attenuator as drawn wo
 
 ## 3. Checks that can and cannot see the heads
 
-signoff's own resistance extraction (`signoff extract` with parasitics = "rc") stopped on the drawn cell_0p75db (unchanged since commit f9c73f9) with Magic exiting on signal 11 after "Cell flat boundary was redefined", so the sign-off can't carry the heads through an rc extraction of these cells. The estimate of section 2 is the only check of them.
+signoff's own resistance extraction (`signoff extract` with parasitics = "rc") stopped on the drawn cell_0p75db (unchanged since commit f9c73f9) with Magic exiting on signal 11 after "Cell flat boundary was redefined", so the sign-off can't carry the heads through an rc extraction of these cells. The estimate of section 2 is the only check of them. The redrawn cells of section 5 stop the same way, all four of them, in signoff and in Magic's extresist run on its own.
 
 The PDK's model of res_high_po carries its heads (a head element of 345.8 ohm um over the effective width, for both ends together), and so does that of res_xhigh_po (188.2 ohm over the effective width plus 1.41 um, at each end). A step resistor drawn as that device would be simulated with its heads in every bench. For the values here it takes several segments in parallel: a 63.6 ohm bridge, for example, is two res_high_po_5p73 segments of about 1.2 um in parallel. The switched-T arms (2.8 and 4.9 ohm) would need about twenty such segments, with their poly capacitance on the RF line, so a metal resistor suits them better.
 
@@ -63,6 +63,42 @@ The netlists were simulated as schematics through a scratch configuration (`sign
 
 With the heads carried by the models and the values unchanged, every row of the sparam bench holds at every locked corner and every crossing, with S22 at ss_cold the thinnest margin (0.18 dB). The crossing ff_cold_rchigh, which misses at 0.572 dB with the present resistors, reads 0.467 dB here, because the res_high_po and metal values spread differently over the corners. The attempt was made on the netlists only. Nothing was drawn.
 
-## 5. Status
+## 5. Attempt 2: the resistors drawn
 
-Not fixed. It stands in signoff/pending as poly_heads. Attempt 1 shows a way: draw the step resistors as res_high_po_5p73 segments and the switched-T arms as res_generic_m1 straps, centre the values again on the extracted cascade, and extract the cells again. The heads are then in every simulated netlist through the PDK's models, so no resistance extraction is needed to see them. The PDK's Magic generator draws such a group: sky130_fd_pr__res_high_po_5p73 with l = 0.926 and nx = 2 (the 6 dB bridge) came out as two segments side by side inside their guard ring, 13.6 by 6.75 um, with no error in Magic's DRC, and extracted as two sky130_fd_pr__res_high_po_5p73 of l = 0.93 with the ring as their third terminal (a lone trial cell, not part of the build).
+The second attempt drew the devices of attempt 1 in the four cells. Each bridged-T resistor and each switched-T shunt resistor is a group of sky130_fd_pr__res_high_po_5p73 segments from the PDK's Magic generator (guard 0, so the third terminal is the substrate and the schematic ties it to vss), with the heads of a group joined in metal 1. Each switched-T arm is a straight res_generic_m1 strap 1 um wide, drawn with the rm1 marker and hanging from the RF line, and the two arms of a cell meet in a metal-1 bar at their lower ends. A group is one schematic instance whose mult is its number of segments, and LVS merges the extracted segments into it. Every length lies on the 0.01 um grid, so the extracted L equals the schematic's. The devices as drawn are listed in the following table.
+
+| Cell | Resistor | Device | Value at tt (ohm) |
+|---|---|---|---|
+| cell_6db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.3 |
+| cell_6db | RB | res_high_po_5p73, 2 x 0.93 um | 62.7 |
+| cell_6db | RS | res_high_po_5p73, 3 x 0.74 um | 38.3 |
+| cell_3db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.3 |
+| cell_3db | RB | res_high_po_5p73, 5 x 0.94 um | 25.2 |
+| cell_3db | RS | res_high_po_5p73, 2 x 2.26 um | 100.5 |
+| cell_1p5db | R1a, R1b | res_generic_m1, 1 x 36.20 um | 4.53 |
+| cell_1p5db | R2 | res_high_po_5p73, 1 x 2.12 um | 192.8 |
+| cell_0p75db | R1a, R1b | res_generic_m1, 1 x 20.24 um | 2.53 |
+| cell_0p75db | R2 | res_high_po_5p73, 1 x 4.67 um | 337.6 |
+
+The groups are wider than the old 4 um segments, so the gap between the two series switches of cell_6db grew from 9.0 to 12.6 um, and the cells now measure 52.1 x 83.9 um (cell_6db), 42.9 x 70.3 um (cell_3db), 25.7 x 132.4 um (cell_1p5db) and 23.8 x 115.6 um (cell_0p75db). The arms make the switched-T cells taller, and rf_core grows to 153.4 x 139.4 um. Every cell and rf_core pass DRC and LVS in signoff.
+
+The switched-T arms were first drawn at the values of attempt 1 (22.32 and 38.95 um). The steps of codes 0001 and 0010 then read 0.05 and 0.07 dB high at tt and stayed positive at every crossing, because the metal's temperature coefficient moves them with temperature as well as with corner. The arms were shortened to 20.24 and 36.20 um, which moved the worst crossing from ff_cold_rchigh (0.486 dB) to a balance between ss_hot_rclow and ff_cold_rchigh (doc/notes/centring.md, section 3).
+
+The results on the extracted cells are given in the following table, from `signoff run signoff/crustep.toml` (locked corners) and `make crossings` (crossings), both on commit 980feaa.
+
+| Corner | RMS attenuation error (dB) | RMS phase (deg) | Worst S11 (dB) | Worst S22 (dB) | Code 1111 at 3.1 GHz (dB) |
+|---|---|---|---|---|---|
+| tt | 0.089 | 4.14 | -11.23 | -11.45 | +0.076 |
+| ss_cold | 0.120 | 3.58 | -10.81 | -11.00 | -0.035 |
+| ss_hot | 0.202 | 3.75 | -10.75 | -11.08 | -0.161 |
+| ff_hot | 0.197 | 4.80 | -11.83 | -12.00 | -0.170 |
+| ff_hot_1v62 | 0.338 | 4.93 | -11.77 | -11.92 | -0.413 |
+| ff_cold_1v98 | 0.348 | 4.43 | -11.76 | -11.89 | +0.458 |
+| ss_hot_rclow | 0.439 | 5.56 | -11.02 | -11.17 | -0.554 |
+| ff_cold_rchigh | 0.445 | 2.68 | -11.47 | -11.69 | +0.638 |
+
+Every row holds at every locked corner and every crossing, with the heads carried by the PDK's models in every netlist. The thinnest margins are S11 at ss_hot (0.75 dB) and the RMS attenuation error at ff_cold_rchigh (0.055 dB).
+
+## 6. Status
+
+Fixed by attempt 2. No simulated figure rests on a resistor without its heads any more. The head straps of the res_high_po groups and the turn of the switched-T arms are metal that no netlist carries, like the rest of the branch metal, and they are estimated in doc/notes/wiring_resistance.md (section 3).
