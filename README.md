@@ -115,7 +115,7 @@ The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt
 | logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
 | flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
-The whole sign-off run of signoff/crustep.toml took 507 s on 8 cores on commit 980feaa, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 44 s on the same commit. The clean-clone run of .ci/run on commit 8d83532, with an empty HOME, took 611 s in all on 8 cores (604 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
+The whole sign-off run of signoff/crustep.toml took 507 s on 8 cores on commit 980feaa, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 44 s on the same commit. The clean-clone run of .ci/run on commit 1dde04c, with an empty HOME, took 669 s in all on 8 cores (660 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
 
 ## 7. Repository
 
