@@ -9,7 +9,7 @@ namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space
 set cell cell_3db
 
 # ---------------------------------------------------------------------------
-# Device sizes, from build/r1/cell_3db.spice
+# Device sizes, as in xschem/cell_3db.sch
 # ---------------------------------------------------------------------------
 set finger_w     5.0     ;# um, every switch finger
 set m1_nf        48      ;# 240 um

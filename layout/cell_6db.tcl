@@ -9,7 +9,7 @@ namespace upvar island line_w line_w clear clear stub stub spine_w spine_w space
 set cell cell_6db
 
 # ---------------------------------------------------------------------------
-# Device sizes, from build/r1/cell_6db.spice
+# Device sizes, as in xschem/cell_6db.sch
 # ---------------------------------------------------------------------------
 set finger_w     5.0     ;# um, every switch finger
 set series_nf    51      ;# M1 M2, 255 um
