@@ -40,7 +40,7 @@ N -60 -470 -60 -490 {lab=tee}
 C {lab_pin.sym} -60 -490 0 0 {name=l3 sig_type=std_logic lab=tee}
 N -60 -410 -60 -390 {lab=out}
 C {lab_pin.sym} -60 -390 0 0 {name=l4 sig_type=std_logic lab=out}
-T {R1a, R1b: 2.53 ohm metal-1 straps, 1 um
+T {R1a, R1b: 2.61 ohm metal-1 straps, 1 um
 wide for 45 mA rms at +20 dBm. Poly arms
 this low would be mostly contact heads.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
@@ -63,7 +63,7 @@ N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 33 x 5 um. Ron of 4.7 ohm across
-5.1 ohm of arms, about 0.21 dB of
+5.2 ohm of arms, about 0.21 dB of
 reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_5p73.sym} -300 -160 0 0 {name=R2
@@ -76,7 +76,7 @@ C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
 C {lab_pin.sym} -320 -160 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {R2: 337.6 ohm, one segment whose model
+T {R2: 337.3 ohm, one segment whose model
 carries its heads. With about 33 ohm of
 stack Ron it sets the step.} -320 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=3.21 L=3.21 MF=1 spiceprefix=X}

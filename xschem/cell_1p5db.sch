@@ -40,7 +40,7 @@ N -60 -470 -60 -490 {lab=tee}
 C {lab_pin.sym} -60 -490 0 0 {name=l3 sig_type=std_logic lab=tee}
 N -60 -410 -60 -390 {lab=out}
 C {lab_pin.sym} -60 -390 0 0 {name=l4 sig_type=std_logic lab=out}
-T {R1a, R1b: 4.53 ohm metal-1 straps, 1 um
+T {R1a, R1b: 4.67 ohm metal-1 straps, 1 um
 wide for 45 mA rms at +20 dBm. Poly arms
 this low would be mostly contact heads.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
@@ -63,7 +63,7 @@ N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 42 x 5 um. Ron of 3.7 ohm across
-9.1 ohm of arms, about 0.23 dB of
+9.3 ohm of arms, about 0.23 dB of
 reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_5p73.sym} -300 -160 0 0 {name=R2

@@ -28,7 +28,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} -900 -950 0 0 {name=RA1 L=1.32 model=res_h
 C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in}
 C {lab_pin.sym} -900 -920 1 0 {name=l_ra1_m sig_type=std_logic lab=t}
 C {lab_pin.sym} -920 -950 0 0 {name=l_ra1_b sig_type=std_logic lab=vss}
-T {49.3 ohm arm, 3 x 1.32 um. Every step resistor
+T {49.2 ohm arm, 3 x 1.32 um. Every step resistor
 is res_high_po_5p73, whose model carries its
 contact heads, in the fewest segments that
 keep each 0.5 um or longer.} -860 -980 0 0 0.20 0.20 {}
@@ -47,7 +47,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=2.26 model=res_hig
 C {lab_pin.sym} 300 -980 3 0 {name=l_rs_p sig_type=std_logic lab=t}
 C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 -950 0 0 {name=l_rs_b sig_type=std_logic lab=vss}
-T {100.5 ohm, 2 x 2.26 um, matched to the bridge,
+T {100.4 ohm, 2 x 2.26 um, matched to the bridge,
 less the 7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=6.59 L=6.59 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}

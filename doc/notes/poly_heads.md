@@ -48,7 +48,7 @@ The first attempt replaced every step resistor in the merged extracted netlists 
 | cell_0p75db | R1 (each) | 2.79 | res_generic_m1, 1 x 22.32 um |
 | cell_0p75db | R2 | 337.64 | res_high_po_5p73, 1 x 4.669 um |
 
-The netlists were simulated as schematics through a scratch configuration (`signoff sim CONFIG sparam --corner CORNER --samples 0`, with the four substituted netlists as the cells' schematics), at the locked corners and at the crossings of benches/crossings.toml. Magic's capacitance of the old poly bodies stays in these netlists beside the capacitance that the res_high_po model adds, so the match figures are pessimistic. The results are given in the following table.
+The metal-1 arms were sized at 0.125 ohm/sq, but the kit's model gives 0.129 ohm/sq at 27 C, so in this attempt they were 3% above the table's values (5.02 and 2.88 ohm). The netlists were simulated as schematics through a scratch configuration (`signoff sim CONFIG sparam --corner CORNER --samples 0`, with the four substituted netlists as the cells' schematics), at the locked corners and at the crossings of benches/crossings.toml. Magic's capacitance of the old poly bodies stays in these netlists beside the capacitance that the res_high_po model adds, so the match figures are pessimistic. The results are given in the following table.
 
 | Corner | RMS attenuation error (dB) | RMS phase (deg) | Worst S11 (dB) | Worst S22 (dB) |
 |---|---|---|---|---|
@@ -65,20 +65,20 @@ With the heads carried by the models and the values unchanged, every row of the 
 
 ## 5. Attempt 2: the resistors drawn
 
-The second attempt drew the devices of attempt 1 in the four cells. Each bridged-T resistor and each switched-T shunt resistor is a group of sky130_fd_pr__res_high_po_5p73 segments from the PDK's Magic generator (guard 0, so the third terminal is the substrate and the schematic ties it to vss), with the heads of a group joined in metal 1. Each switched-T arm is a straight res_generic_m1 strap 1 um wide, drawn with the rm1 marker and hanging from the RF line, and the two arms of a cell meet in a metal-1 bar at their lower ends. A group is one schematic instance whose mult is its number of segments, and LVS merges the extracted segments into it. Every length lies on the 0.01 um grid, so the extracted L equals the schematic's. The devices as drawn are listed in the following table.
+The second attempt drew the devices of attempt 1 in the four cells. Each bridged-T resistor and each switched-T shunt resistor is a group of sky130_fd_pr__res_high_po_5p73 segments from the PDK's Magic generator (guard 0, so the third terminal is the substrate and the schematic ties it to vss), with the heads of a group joined in metal 1. Each switched-T arm is a straight res_generic_m1 strap 1 um wide, drawn with the rm1 marker and hanging from the RF line, and the two arms of a cell meet in a metal-1 bar at their lower ends. A group is one schematic instance whose mult is its number of segments, and LVS merges the extracted segments into it. Every length lies on the 0.01 um grid, so the extracted L equals the schematic's. The devices as drawn are listed in the following table, with their values from an operating-point run of each device alone under the sign-off run's tt models.
 
-| Cell | Resistor | Device | Value at tt (ohm) |
+| Cell | Resistor | Device | Value at tt, 27 C (ohm) |
 |---|---|---|---|
-| cell_6db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.3 |
+| cell_6db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.2 |
 | cell_6db | RB | res_high_po_5p73, 2 x 0.93 um | 62.7 |
-| cell_6db | RS | res_high_po_5p73, 3 x 0.74 um | 38.3 |
-| cell_3db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.3 |
+| cell_6db | RS | res_high_po_5p73, 3 x 0.74 um | 38.2 |
+| cell_3db | RA1, RA2 | res_high_po_5p73, 3 x 1.32 um | 49.2 |
 | cell_3db | RB | res_high_po_5p73, 5 x 0.94 um | 25.2 |
-| cell_3db | RS | res_high_po_5p73, 2 x 2.26 um | 100.5 |
-| cell_1p5db | R1a, R1b | res_generic_m1, 1 x 36.20 um | 4.53 |
+| cell_3db | RS | res_high_po_5p73, 2 x 2.26 um | 100.4 |
+| cell_1p5db | R1a, R1b | res_generic_m1, 1 x 36.20 um | 4.67 |
 | cell_1p5db | R2 | res_high_po_5p73, 1 x 2.12 um | 192.8 |
-| cell_0p75db | R1a, R1b | res_generic_m1, 1 x 20.24 um | 2.53 |
-| cell_0p75db | R2 | res_high_po_5p73, 1 x 4.67 um | 337.6 |
+| cell_0p75db | R1a, R1b | res_generic_m1, 1 x 20.24 um | 2.61 |
+| cell_0p75db | R2 | res_high_po_5p73, 1 x 4.67 um | 337.3 |
 
 The groups are wider than the old 4 um segments, so the gap between the two series switches of cell_6db grew from 9.0 to 12.6 um, and the cells now measure 52.1 x 83.9 um (cell_6db), 42.9 x 70.3 um (cell_3db), 25.7 x 132.4 um (cell_1p5db) and 23.8 x 115.6 um (cell_0p75db). The arms make the switched-T cells taller, and rf_core grows to 153.4 x 139.4 um. Every cell and rf_core pass DRC and LVS in signoff.
 
