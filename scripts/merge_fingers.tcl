@@ -5,8 +5,13 @@
 # Usage: tclsh scripts/merge_fingers.tcl IN OUT
 # Magic extracts one MOSFET a finger. Fingers that share gate, body, model,
 # length and the pair of diffusion nets are written back as one device with
-# the summed width and junction geometry and nf set to their count. Every
-# other line, the parasitic capacitors included, is copied unchanged.
+# the summed width and junction geometry and nf set to their count.
+#
+# Magic also extracts both island junctions as linear capacitors (pwN to
+# dnwN, dnwN to vss), while crustep_rf models them with the kit's pw2dn and
+# ps2dn diodes. Those capacitors are dropped, so each junction is counted
+# once, and listed as comments at the head of the output. Every other
+# capacitor is copied unchanged.
 
 namespace eval fingers {}
 
@@ -120,6 +125,35 @@ proc fingers::merge {text} {
     return [join $result \n]
 }
 
+# Capacitor between an island's p-well and its deep n-well, or between a
+# deep n-well and the substrate
+proc fingers::island_junction {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^c} [lindex $words 0]] || [llength $words] < 4} {
+        return 0
+    }
+    lassign $words name first second
+    set pair [lsort [list $first $second]]
+    if {[regexp {^dnw([0-9]+)$} [lindex $pair 0] -> island]} {
+        return [expr {[lindex $pair 1] in [list pw$island vss]}]
+    }
+    return 0
+}
+
+# Island junction capacitors out; returns the text and the dropped lines
+proc fingers::drop_junctions {text} {
+    set kept {}
+    set dropped {}
+    foreach line [fingers::logical_lines $text] {
+        if {[fingers::island_junction $line]} {
+            lappend dropped $line
+        } else {
+            lappend kept $line
+        }
+    }
+    return [list [join $kept \n] $dropped]
+}
+
 proc fingers::main {arguments} {
     if {[llength $arguments] != 2} {
         puts stderr "usage: tclsh merge_fingers.tcl IN OUT"
@@ -133,12 +167,17 @@ proc fingers::main {arguments} {
     set handle [open $input]
     set text [read $handle]
     close $handle
-    if {[catch {fingers::merge $text} merged]} {
-        puts stderr "merge_fingers: $input: $merged"
+    if {[catch {fingers::drop_junctions [fingers::merge $text]} result]} {
+        puts stderr "merge_fingers: $input: $result"
         exit 1
     }
+    lassign $result merged dropped
     set handle [open $output w]
     puts $handle "* fingers merged by scripts/merge_fingers.tcl from $input"
+    puts $handle "* island junction capacitors dropped, modelled by the kit's diodes:"
+    foreach line $dropped {
+        puts $handle "*   $line"
+    }
     puts $handle $merged
     close $handle
 }
