@@ -5,7 +5,8 @@ crustep static supply current of driver and RF core
 * ---------------------------------------------------------------------------
 * Taken from a transient, because a failed operating point in ngspice
 * silently turns into a transient one. The current is averaged once every
-* bias node has settled.
+* bias node has settled, and scripts/idle_figures.tcl takes the figure from
+* the state lines.
 
 .include $ROOT/spice/pads.spice
 .include $ROOT/spice/rf_core.spice
@@ -26,7 +27,6 @@ Rload pout 0 50
 .control
 set num_threads=1
 save vdd#branch
-let worst = 0
 foreach state 0 15
   alterparam code = $state
   reset
@@ -44,11 +44,7 @@ foreach state 0 15
   meas tran supply avg i(vdd) from=200n to=300n
   let current = -supply*1e6
   echo "state $state: $&current uA"
-  if current > worst
-    let worst = current
-  end
   destroy all
 end
-echo "idle_current_ua = $&worst"
 .endc
 .end
