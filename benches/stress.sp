@@ -45,7 +45,7 @@ foreach state 0 15
   destroy all
   tran 5p 40n 30n 16p
   set table = stress_{$state}.txt
-  wrdata $table v(rfin) v(xdut.xrf.xcore.x6db.g1) v(xdut.xrf.xcore.x6db.s) v(xdut.xrf.pw1) v(xdut.xrf.xcore.x6db.g2) v(xdut.xrf.n1) v(xdut.xrf.pw2) v(xdut.xrf.xcore.x6db.a) v(xdut.xrf.xcore.x6db.g3) v(xdut.xrf.xcore.x6db.m) v(xdut.xrf.pw3) v(xdut.xrf.xcore.x6db.g4) v(xdut.xrf.pw4) v(xdut.xrf.xcore.x3db.g1) v(xdut.xrf.n2) v(xdut.xrf.pw5) v(xdut.xrf.xcore.x3db.a) v(xdut.xrf.xcore.x3db.g2) v(xdut.xrf.xcore.x3db.m) v(xdut.xrf.pw6) v(xdut.xrf.xcore.x3db.g3) v(xdut.xrf.pw7) v(xdut.xrf.xcore.x1p5db.g1) v(xdut.xrf.n3) v(xdut.xrf.pw8) v(xdut.xrf.xcore.x1p5db.arm) v(xdut.xrf.xcore.x1p5db.g2) v(xdut.xrf.xcore.x1p5db.stack) v(xdut.xrf.pw9) v(xdut.xrf.xcore.x1p5db.g3) v(xdut.xrf.pw10) v(xdut.xrf.xcore.x0p75db.g1) v(rfout) v(xdut.xrf.pw11) v(xdut.xrf.xcore.x0p75db.arm) v(xdut.xrf.xcore.x0p75db.g2) v(xdut.xrf.xcore.x0p75db.stack) v(xdut.xrf.pw12) v(xdut.xrf.xcore.x0p75db.g3) v(xdut.xrf.pw13)
+  wrdata $table v(xdut.xrf.xcore.x6db.in_strap) v(xdut.xrf.xcore.x6db.g1) v(xdut.xrf.xcore.x6db.s) v(xdut.xrf.pw1) v(xdut.xrf.xcore.x6db.g2) v(xdut.xrf.n1) v(xdut.xrf.pw2) v(xdut.xrf.xcore.x6db.a) v(xdut.xrf.xcore.x6db.g3) v(xdut.xrf.xcore.x6db.m) v(xdut.xrf.pw3) v(xdut.xrf.xcore.x6db.g4) v(xdut.xrf.xcore.x6db.vss_strap) v(xdut.xrf.pw4) v(xdut.xrf.xcore.x3db.in_strap) v(xdut.xrf.xcore.x3db.g1) v(xdut.xrf.n2) v(xdut.xrf.pw5) v(xdut.xrf.xcore.x3db.a) v(xdut.xrf.xcore.x3db.g2) v(xdut.xrf.xcore.x3db.m) v(xdut.xrf.pw6) v(xdut.xrf.xcore.x3db.g3) v(xdut.xrf.xcore.x3db.vss_strap) v(xdut.xrf.pw7) v(xdut.xrf.xcore.x1p5db.in_strap) v(xdut.xrf.xcore.x1p5db.g1) v(xdut.xrf.n3) v(xdut.xrf.pw8) v(xdut.xrf.xcore.x1p5db.arm) v(xdut.xrf.xcore.x1p5db.g2) v(xdut.xrf.xcore.x1p5db.stack) v(xdut.xrf.pw9) v(xdut.xrf.xcore.x1p5db.g3) v(xdut.xrf.xcore.x1p5db.vss_strap) v(xdut.xrf.pw10) v(xdut.xrf.xcore.x0p75db.in_strap) v(xdut.xrf.xcore.x0p75db.g1) v(rfout) v(xdut.xrf.pw11) v(xdut.xrf.xcore.x0p75db.arm) v(xdut.xrf.xcore.x0p75db.g2) v(xdut.xrf.xcore.x0p75db.stack) v(xdut.xrf.pw12) v(xdut.xrf.xcore.x0p75db.g3) v(xdut.xrf.xcore.x0p75db.vss_strap) v(xdut.xrf.pw13)
   destroy all
 end
 .endc

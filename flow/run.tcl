@@ -73,7 +73,10 @@ proc flow::corner_figures {path} {
 # Violations left by the detailed router: its metric, which must agree with
 # the markers in its DRC report
 proc flow::route_drc {metrics_path report_path} {
-    set metrics [json::json2dict [read_text $metrics_path]]
+    set text [read_text $metrics_path]
+    if {[catch {json::json2dict $text} metrics]} {
+        error "$metrics_path: not a JSON metric file: $metrics"
+    }
     set key detailedroute__route__drc_errors
     if {![dict exists $metrics $key]} {
         error "$metrics_path: no $key"

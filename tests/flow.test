@@ -97,7 +97,7 @@ test flow-3.4 {a metric file with no count is an error} -body {
 
 test flow-3.5 {a cut-off metric file is an error} -body {
     flow::route_drc [case route_garbled.json] [case route_one.rpt]
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {*route_garbled.json: not a JSON metric file: *}
 
 test flow-3.6 {a missing router report is an error} -body {
     flow::route_drc [case route_clean.json] [case route_none.rpt]
