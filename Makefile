@@ -12,7 +12,7 @@ BUILD  := build
 CELLS  := cell_6db cell_3db cell_1p5db cell_0p75db driver
 NETS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists stimulus typical stress crossings layout merged test tcltest signoff
+.PHONY: all netlists stimulus typical stress crossings layout layout-table merged test tcltest signoff
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STIMULUS := benches/function_stimulus.spice benches/settling_stimulus.spice
@@ -56,6 +56,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/island.tcl layout/switched_t.tcl
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
 $(BUILD)/layout/rf_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds) spice/rf_core.spice
+
+# Sizes of the drawn cells for the README's layout table
+layout-table: layout netlists
+	$${PYTHON_EXE:-python3} scripts/layout_table.py
 
 # Extracted cells with the fingers of each switch merged, which signoff
 # simulates in place of Magic's one device a finger
