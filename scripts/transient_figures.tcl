@@ -77,7 +77,11 @@ switch $bench {
     }
     settling {
         # 100 ns after each LE against 250 ns after it
+        # A converter that never loads leaves the attenuation still, which
+        # would read as perfect settling, so each final value must have
+        # moved by at least half its nominal step from the one before.
         set worst 0.0
+        set previous {}
         foreach edge $edges {load_time code} $sequence {
             set early [attenuation [expr {$edge + 100e-9}]]
             set final [attenuation [expr {$edge + 250e-9}]]
@@ -86,6 +90,15 @@ switch $bench {
             if {abs($error) > abs($worst)} {
                 set worst $error
             }
+            if {$previous ne ""} {
+                lassign $previous last_code last_final
+                set nominal [expr {$step_db * abs([scan $code %b] - [scan $last_code %b])}]
+                if {abs($final - $last_final) < 0.5 * $nominal} {
+                    error [format "transient_figures: %s to %s moved %.3f dB, nominal %.2f dB: the codes did not load" \
+                            $last_code $code [expr {abs($final - $last_final)}] $nominal]
+                }
+            }
+            set previous [list $code $final]
         }
         puts [format "settle_error_db = %.4f" [expr {abs($worst)}]]
     }

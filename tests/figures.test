@@ -154,6 +154,18 @@ test figures-2.1 {attenuation 0.15 dB off its final value} -body {
     figure [figures transient_figures.tcl settling $folder] settle_error_db 2
 } -result 0.15
 
+test figures-2.3 {an attenuation that never follows the codes fails} -body {
+    set folder [scratch stuck]
+    set sequence [dict get $::spi::sequences settling]
+    set ends {}
+    foreach {load code} $sequence {
+        lappend ends [expr {$load + 5e-9}] [expr {$load + 100.5e-9}] [expr {$load + 250.5e-9}]
+    }
+    write_transient [file join $folder settling.txt] v(latch) [list latch_level $sequence] \
+            $ends {apply {t {return 2.0}}}
+    figures transient_figures.tcl settling $folder
+} -returnCodes error -match glob -result {*1111 to 0000 moved 0.000 dB, nominal 11.25 dB: the codes did not load*}
+
 test figures-2.2 {an unknown bench fails} -body {
     figures transient_figures.tcl idle [scratch unknown]
 } -returnCodes error -match glob -result {*usage*}
