@@ -7,8 +7,9 @@
 * above rf_core, so that the schematic and the extracted core carry the same
 * junctions and LVS compares rf_core without them. The areas and perimeters
 * are the drawn ones, which the layout scripts print. Magic also extracts both
-* junctions as linear capacitance, so the extracted cells count them twice, a
-* pessimism that is kept.
+* junctions as linear capacitance, and scripts/merge_fingers.tcl drops those
+* capacitors from the extracted netlists, so each junction is counted once,
+* by these diodes.
 
 .subckt crustep_rf rfin rfout sh3 sh2 sh1 sh0 se3 se2 se1 se0 vdd vss
 Xcore rfin rfout sh3 sh2 sh1 sh0 se3 se2 se1 se0 vdd vss n1 n2 n3
