@@ -57,15 +57,23 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/island.tcl layout/switched_t.tcl
 
 $(BUILD)/layout/rf_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds) spice/rf_core.spice
 
-# Extracted cells with the fingers of each switch merged, which signoff
-# simulates in place of Magic's one device a finger
-merged: $(DRAWN:%=$(BUILD)/merged/%.spice)
+# Extracted cells, and rf_core drawn whole, with the fingers of each switch
+# merged and Magic's island junction capacitors dropped. signoff simulates
+# these in place of Magic's one device a finger.
+merged: $(DRAWN:%=$(BUILD)/merged/%.spice) $(BUILD)/merged/rf_core.spice
+
+define extract_merge
+	@mkdir -p $(@D)
+	signoff extract layout/extract.toml $(basename $(@F)) >$(basename $@).log 2>&1 \
+	    || { cat $(basename $@).log >&2; exit 1; }
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$(@F) $@
+endef
 
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/merge_fingers.tcl layout/extract.toml
-	@mkdir -p $(@D)
-	signoff extract layout/extract.toml $* >$(@D)/$*.log 2>&1 \
-	    || { cat $(@D)/$*.log >&2; exit 1; }
-	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+	$(extract_merge)
+
+$(BUILD)/merged/rf_core.spice: $(BUILD)/layout/rf_core.gds $(BUILD)/rf_core/rf_core.spice scripts/merge_fingers.tcl layout/extract.toml
+	$(extract_merge)
 
 # ---------------------------------------------------------------------------
 # Bus stimulus

@@ -11,7 +11,8 @@
 # dnwN, dnwN to vss), while crustep_rf models them with the kit's pw2dn and
 # ps2dn diodes. Those capacitors are dropped, so each junction is counted
 # once, and listed as comments at the head of the output. Every other
-# capacitor is copied unchanged.
+# capacitor is copied unchanged. An island whose pwN and dnwN are ports of
+# the subcircuit must have both capacitors, or the merge fails.
 
 namespace eval fingers {}
 
@@ -125,30 +126,77 @@ proc fingers::merge {text} {
     return [join $result \n]
 }
 
-# Capacitor between an island's p-well and its deep n-well, or between a
-# deep n-well and the substrate
+# Junction that a capacitor line spans, as pw-dnw or dnw-vss with its
+# island number, or an empty list for any other line. SPICE names are
+# case-insensitive, so C and c lines and upper-case nets count alike.
 proc fingers::island_junction {line} {
-    set words [regexp -all -inline {\S+} $line]
-    if {![regexp -nocase {^c} [lindex $words 0]] || [llength $words] < 4} {
-        return 0
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {![string match c* [lindex $words 0]] || [llength $words] < 4} {
+        return {}
     }
-    lassign $words name first second
-    set pair [lsort [list $first $second]]
-    if {[regexp {^dnw([0-9]+)$} [lindex $pair 0] -> island]} {
-        return [expr {[lindex $pair 1] in [list pw$island vss]}]
+    lassign [lsort [lrange $words 1 2]] first second
+    if {![regexp {^dnw([0-9]+)$} $first -> island]} {
+        return {}
     }
-    return 0
+    if {$second eq "pw$island"} {
+        return [list pw-dnw $island]
+    }
+    if {$second eq "vss"} {
+        return [list dnw-vss $island]
+    }
+    return {}
 }
 
-# Island junction capacitors out; returns the text and the dropped lines
+# Island numbers N of a .subckt with both pwN and dnwN among its ports
+proc fingers::island_ports {lines} {
+    set islands {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] ne ".subckt"} {
+            continue
+        }
+        set ports [lrange $words 2 end]
+        foreach port $ports {
+            if {[regexp {^pw([0-9]+)$} $port -> island] && "dnw$island" in $ports} {
+                lappend islands $island
+            }
+        }
+    }
+    return [lsort -integer -unique $islands]
+}
+
+proc fingers::capacitance {value line} {
+    set number [regsub -nocase {[fpnu]$} $value ""]
+    if {![string is double -strict $number] || $number < 0} {
+        error "not a capacitance: '$value' in: $line"
+    }
+    return $value
+}
+
+# Island junction capacitors out; returns the text and the dropped lines.
+# Every island on the ports must lose both junctions, because a netlist that
+# names its islands otherwise would keep the double count unseen.
 proc fingers::drop_junctions {text} {
+    set lines [fingers::logical_lines $text]
     set kept {}
     set dropped {}
-    foreach line [fingers::logical_lines $text] {
-        if {[fingers::island_junction $line]} {
-            lappend dropped $line
-        } else {
+    set found {}
+    foreach line $lines {
+        set junction [fingers::island_junction $line]
+        if {$junction eq ""} {
             lappend kept $line
+            continue
+        }
+        fingers::capacitance [lindex [regexp -all -inline {\S+} $line] 3] $line
+        lappend dropped $line
+        dict set found $junction 1
+    }
+
+    foreach island [fingers::island_ports $lines] {
+        foreach kind {pw-dnw dnw-vss} {
+            if {![dict exists $found [list $kind $island]]} {
+                error "island $island has no $kind capacitor"
+            }
         }
     }
     return [list [join $kept \n] $dropped]

@@ -23,4 +23,4 @@ Some files are output of the project's own tools, kept as they were printed. The
 | route_clean.json, route_clean.rpt | the OpenROAD flow of flow/run.tcl | The detailed router's metrics and its empty DRC report |
 | route_one.rpt | the OpenROAD flow of flow/run.tcl | The detailed router's DRC report after its first iteration |
 
-The remaining `.s2p`, `wrdata_*.txt`, `logic_*`, `route_*`, `sta_*` and `model_parameters_garbled.spice` files, and the extracted-netlist excerpts `fingers.spice` and `fingers_garbled.spice` of the finger merge, are written by hand. Each holds either known values (a Touchstone file in one format, or a report with known figures) or a single fault that the readers must reject. A wrdata table has no comment syntax, so the hand-written tables carry no banner.
+The remaining `.s2p`, `wrdata_*.txt`, `logic_*`, `route_*`, `sta_*` and `model_parameters_garbled.spice` files, and the extracted-netlist excerpts `fingers*.spice` of the finger merge, are written by hand. Each holds either known values (a Touchstone file in one format, or a report with known figures) or a single fault that the readers must reject. A wrdata table has no comment syntax, so the hand-written tables carry no banner.
