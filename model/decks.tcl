@@ -268,6 +268,57 @@ proc decks::core_deck {root header netlist} {
     return "$title\n.include $header\n.include $netlist\n$body"
 }
 
+# benches/core_sparam.sp on rf_core's own flat extraction in place of the
+# cascade of rf_core.spice, with the same islands, ports and bias
+proc decks::drawn_core_deck {root header core} {
+    set text [read_file [file join $root benches core_sparam.sp]]
+    set lines [split $text "\n"]
+    set include [lsearch -all -regexp $lines {^\.include\s+\$ROOT/spice/rf_core\.spice\s*$}]
+    if {[llength $include] != 1} {
+        error "decks: benches/core_sparam.sp has no single .include of spice/rf_core.spice"
+    }
+    set lines [lreplace $lines $include $include ".include $core"]
+    set title "[lindex $lines 0], rf_core extracted whole"
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] "\n"]]
+    return "$title\n.include $header\n$body"
+}
+
+# rf_core's flat extraction as make merged writes it. Its head must list a
+# dropped pwN-dnwN and dnwN-vss capacitor for every island, and its body
+# must keep neither, so that the kit's diodes alone carry the junctions.
+proc decks::drawn_core {path islands} {
+    if {![file readable $path]} {
+        error "decks: no extraction of rf_core at $path (make merged)"
+    }
+    set dropped {}
+    set kept {}
+    set subckt 0
+    foreach line [joined_lines [read_file $path]] {
+        if {[regexp -nocase {^\.subckt\s+rf_core\s} $line]} {
+            set subckt 1
+        }
+        if {[regexp -nocase {^\*\s+(c\w*)\s+(\S+)\s+(\S+)\s+[-+0-9.e]+[a-z]*\s*$} $line - name a b]} {
+            lappend dropped [lsort [string tolower [list $a $b]]]
+        } elseif {[regexp -nocase {^(c\S*)\s+(\S+)\s+(\S+)\s} $line - name a b]} {
+            lappend kept [lsort [string tolower [list $a $b]]]
+        }
+    }
+    if {!$subckt} {
+        error "decks: $path has no .subckt rf_core"
+    }
+    foreach number $islands {
+        foreach pair [list [list dnw$number pw$number] [list dnw$number vss]] {
+            if {$pair ni $dropped} {
+                error "decks: $path does not list the [join $pair -] capacitor as dropped"
+            }
+            if {$pair in $kept} {
+                error "decks: $path still holds a [join $pair -] capacitor"
+            }
+        }
+    }
+    return $path
+}
+
 # ---------------------------------------------------------------------------
 # Decks on the model
 # ---------------------------------------------------------------------------

@@ -57,10 +57,15 @@ proc main {} {
         error "openvaf did not compile model/crustep.va, see [file join $folder openvaf.log]"
     }
 
+    # rf_core drawn whole, checked before the fit so that a missing
+    # extraction stops the bench at once
+    set islands [decks::cell_islands $root]
+    set drawn [decks::drawn_core [file join $root build merged rf_core.spice] \
+        [concat {*}[dict values $islands]]]
+
     # -----------------------------------------------------------------------
     # Extracted cells alone, both states, both temperatures
     # -----------------------------------------------------------------------
-    set islands [decks::cell_islands $root]
     set diodes  [decks::island_diodes $root]
     set cells_folder [file join $folder cells]
     file delete -force $cells_folder
@@ -150,28 +155,37 @@ proc main {} {
     puts [format "fit_error_db = %.4f" $fit_error]
 
     # -----------------------------------------------------------------------
-    # Model against the extracted core at the corner
+    # Model against rf_core extracted whole, and against the cells' cascade
     # -----------------------------------------------------------------------
     set core_folder [file join $folder core]
     file delete -force $core_folder
-    decks::run $core_folder core_sparam [decks::core_deck $root $header $netlist]
+    decks::run $core_folder core_sparam [decks::drawn_core_deck $root $header $drawn]
     set core [decks::attenuations_at [decks::read_states $core_folder] $step_freq]
 
     set cascade_folder [file join $folder cascade]
     file delete -force $cascade_folder
-    decks::run $cascade_folder cascade \
-        [decks::model_deck $root $osdi $parameters $temp $band_freqs 0]
+    decks::run $cascade_folder core_sparam [decks::core_deck $root $header $netlist]
     set cascade [decks::attenuations_at [decks::read_states $cascade_folder] $step_freq]
+
+    set modelled_folder [file join $folder modelled]
+    file delete -force $modelled_folder
+    decks::run $modelled_folder modelled \
+        [decks::model_deck $root $osdi $parameters $temp $band_freqs 0]
+    set modelled [decks::attenuations_at [decks::read_states $modelled_folder] $step_freq]
 
     puts ""
     puts "Attenuation at [format %g [expr {$step_freq / 1e9}]] GHz, 50 ohm at the core's edge"
-    puts [format "%5s %12s %12s %12s" state "core (dB)" "model (dB)" "difference"]
+    puts [format "%5s %12s %12s %12s %12s %12s" state "core (dB)" "cells (dB)" "model (dB)" \
+        "to core" "to cells"]
     for {set state 0} {$state < 16} {incr state} {
         set a [lindex $core $state]
         set b [lindex $cascade $state]
-        puts [format "%5d %12.4f %12.4f %+12.4f" $state $a $b [expr {$b - $a}]]
+        set c [lindex $modelled $state]
+        puts [format "%5d %12.4f %12.4f %12.4f %+12.4f %+12.4f" $state $a $b $c \
+            [expr {$c - $a}] [expr {$c - $b}]]
     }
-    puts [format "model_error_db = %.4f" [model::largest_difference $cascade $core]]
+    puts [format "model_error_db = %.4f" [model::largest_difference $modelled $core]]
+    puts [format "cascade_error_db = %.4f" [model::largest_difference $modelled $cascade]]
 
     # -----------------------------------------------------------------------
     # RMS attenuation error over the temperature range, pads and lines

@@ -333,6 +333,41 @@ test model-6.5 {temperature tags} -body {
     lmap t {-40 27 85 -2.5} {decks::tag $t}
 } -result {m40c 27c 85c m2p5c}
 
+test model-6.6 {a flat core whose head lists both junctions of every island is taken} -body {
+    set path [file join $cases model_drawn_core.spice]
+    expr {[decks::drawn_core $path {1 2}] eq $path}
+} -result 1
+
+test model-6.7 {a flat core that lacks an island's dropped junctions fails} -body {
+    decks::drawn_core [file join $cases model_drawn_core.spice] {1 2 3}
+} -returnCodes error -match glob -result {*does not list the dnw3-pw3 capacitor as dropped}
+
+test model-6.8 {a flat core that still holds a junction capacitor fails} -body {
+    decks::drawn_core [file join $cases model_drawn_core_double.spice] {1 2}
+} -returnCodes error -match glob -result {*still holds a dnw2-vss capacitor}
+
+test model-6.9 {a missing flat core fails} -body {
+    decks::drawn_core [file join $cases no_such_core.spice] {1 2}
+} -returnCodes error -match glob -result {decks: no extraction of rf_core at *}
+
+test model-6.10 {the drawn core's deck swaps the cascade for the flat core and keeps the rest} -body {
+    set core [file join $cases model_drawn_core.spice]
+    set drawn [split [decks::drawn_core_deck $root header.spice $core] \n]
+    set cascade [split [decks::core_deck $root header.spice cells.spice] \n]
+    set rf_core {^\.include .*/spice/rf_core\.spice$}
+    list [lrange $drawn 1 1] [llength [lsearch -all -regexp $drawn $rf_core]] \
+        [expr {".include $core" in $drawn}] [llength [lsearch -all -regexp $cascade $rf_core]] \
+        [expr {[lsearch -all -inline -regexp $drawn {^(X|V|\+|\.nodeset)}]
+               eq [lsearch -all -inline -regexp $cascade {^(X|V|\+|\.nodeset)}]}]
+} -result {{{.include header.spice}} 0 1 1 1}
+
+test model-6.11 {a core bench without its rf_core include fails} -body {
+    set folder [scratch bench_root]
+    file mkdir [file join $folder benches]
+    write_text [file join $folder benches core_sparam.sp] "title\n.include \$ROOT/spice/crustep_rf.spice\n.end\n"
+    decks::drawn_core_deck $folder header.spice core.spice
+} -returnCodes error -result {decks: benches/core_sparam.sp has no single .include of spice/rf_core.spice}
+
 # ---------------------------------------------------------------------------
 # Compiled model against the fit's networks
 # ---------------------------------------------------------------------------
