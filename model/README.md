@@ -49,11 +49,14 @@ cell    = ["cell_6db", "cell_3db", "cell_1p5db", "cell_0p75db"]
 minutes = 10
 ```
 
-At each corner the bench compiles crustep.va into its run folder, simulates the cells and the bias resistor, fits the cells, and then runs three checks. It prints the figures in the following table, and writes the fitted parameters as SPICE .model cards to model_parameters.spice in the run folder, which `make sweep` reads.
+At each corner the bench compiles crustep.va into its run folder, simulates the cells and the bias resistor, fits the cells, and then runs its checks. The model is compared with rf_core as drawn whole, not with the cells it was fitted to: the core is build/merged/rf_core.spice, Magic's flat extraction of rf_core with the fingers merged and the island junction capacitors dropped (`make merged`), simulated by benches/core_sparam.sp with the island diodes of crustep_rf, the same 50 ohm ports at the core's edge and the same bias as the core_sparam row of signoff/rf_core.toml. The bench reads that netlist from the project's build folder, because signoff/crustep.toml lists the four cells and gives their netlists only. It stops before the fit when the file is missing, has no rf_core, lacks the dropped pair of capacitors of any of the 13 islands in its head, or still holds one of them. The cascade of the four extracted cells is simulated by the same bench as well, for diagnosis.
+
+The bench prints the figures in the following table, and writes the fitted parameters as SPICE .model cards to model_parameters.spice in the run folder, which `make sweep` reads.
 
 | Figure | Row | Definition |
 |---|---|---|
-| model_error_db | model_agreement | Largest absolute difference over the sixteen states of the attenuation at 3.1 GHz of the model's cascade and of the extracted core, both between 50 ohm ports at the core's edge. The core is benches/core_sparam.sp on the corner's extracted cells |
+| model_error_db | model_agreement | Largest absolute difference over the sixteen states of the attenuation at 3.1 GHz of the model's cascade and of rf_core extracted whole, both between 50 ohm ports at the core's edge |
+| cascade_error_db | none | The same difference against the cascade of the four extracted cells, which is close to the fit's own residual |
 | rms_atten_error_db | model_rms_atten_error | RMS attenuation error of the model between pads and lines, as the sparam bench defines it, worst over -40 to 85 C at 6 temperatures 25 C apart |
 | fit_error_db | none | Largest |S21| difference in dB of the compiled model of each cell against its extracted cell, both states, both temperatures, 2 to 4.5 GHz |
 
@@ -61,31 +64,33 @@ Any failed ngspice run, error line, false operating point, missing or unreadable
 
 ## 4. Results
 
-The figures below come from `signoff run signoff/crustep.toml` on commit 980feaa, which fitted the model to the extracted cells of that commit at every corner. The run time is that of `signoff sim signoff/crustep.toml model --corner tt` on the same commit, on one thread.
+The figures below come from `signoff sim signoff/crustep.toml model --corner C` on commit 06cb2fd at each corner, on the extracted cells and on rf_core extracted whole, with the island junction capacitors dropped from both. The run time is that of the same command at tt, on one thread.
 
-| Corner | model_error_db | rms_atten_error_db (worst at) | fit_error_db |
-|---|---|---|---|
-| tt | 0.0016 | 0.2098 (-40 C) | 0.0018 |
-| ss_cold | 0.0016 | 0.1967 (85 C) | 0.0032 |
-| ss_hot | 0.0029 | 0.1970 (85 C) | 0.0035 |
-| ff_hot | 0.0027 | 0.3470 (-40 C) | 0.0022 |
+| Corner | model_error_db | cascade_error_db | rms_atten_error_db (worst at) | fit_error_db |
+|---|---|---|---|---|
+| tt | 0.0022 | 0.0013 | 0.2438 (-40 C) | 0.0014 |
+| ss_cold | 0.0025 | 0.0009 | 0.1518 (85 C) | 0.0024 |
+| ss_hot | 0.0039 | 0.0026 | 0.1520 (85 C) | 0.0027 |
+| ff_hot | 0.0030 | 0.0025 | 0.3818 (-40 C) | 0.0023 |
 
-A corner takes 23 s. The model meets the model_agreement limit of 0.2 dB with a margin of 0.197 dB or more and the model_rms_atten_error limit of 0.5 dB at every corner. At ff_hot the process and supply give 0.347 dB at -40 C, 0.153 dB inside the limit.
+A corner takes 20 s. The model meets the model_agreement limit of 0.2 dB with a margin of 0.196 dB or more and the model_rms_atten_error limit of 0.5 dB at every corner. At ff_hot the process and supply give 0.382 dB at -40 C, 0.118 dB inside the limit.
+
+The flat core and the cells' cascade agree within 0.003 dB at tt. Before the merge dropped the island capacitors, the model bench on commit f456173 compared the model with the cells' cascade alone and read 0.0016 dB at tt, while Magic's own flat extraction of rf_core, with one device a finger and both island junctions counted twice, differed from the model by 0.0124 dB at the same corner (the states of `signoff sim signoff/rf_core.toml core_sparam --corner tt` against the model's on the same commit).
 
 ## 5. Validation
 
-Where the model's temperature matches one of the sign-off corners or crossings, the sparam bench on the extracted cells (with the driver from its schematic and pads and lines) gives an independent figure. The following table compares its RMS attenuation error with the model's at the same process, supply and passives. The extracted figures come from the sign-off run at the locked corners, from `make crossings` for ff at -40 C, and for tt at -40 and 85 C from `signoff sim CONFIG sparam --corner CORNER --samples 0` with a configuration that adds those two corners to signoff/crustep.toml, all on commit 980feaa. The model figures come from the model bench and `make sweep` on the same commit.
+Where the model's temperature matches one of the sign-off corners or crossings, the sparam bench on the extracted cells (with the driver from its schematic and pads and lines) gives an independent figure. The following table compares its RMS attenuation error with the model's at the same process, supply and passives. The extracted figures come from `signoff sim signoff/crustep.toml sparam --corner C --samples 0` at the locked corners, from `signoff sim benches/crossings.toml sparam --samples 0` for ff at -40 C (corner ff_cold_1v98), and for tt at -40 and 85 C from `signoff sim CONFIG sparam --corner CORNER --samples 0` with a configuration that adds those two corners to signoff/crustep.toml, all on commit 06cb2fd. The model figures come from the model bench on the same commit.
 
 | Process, supply, passives | Temperature (C) | Extracted (dB) | Model (dB) | Model corner, temperature |
 |---|---|---|---|---|
-| tt, 1.8 V, typical | 85 | 0.1183 | 0.1405 | tt, extrapolated |
-| tt, 1.8 V, typical | -40 | 0.2107 | 0.2098 | tt, fitted |
-| ss, 1.62 V, high | -40 | 0.1200 | 0.1195 | ss_cold, fitted |
-| ss, 1.62 V, high | 85 | 0.2018 | 0.1970 | ss_hot, fitted |
-| ff, 1.98 V, low | 85 | 0.1966 | 0.1927 | ff_hot, fitted |
-| ff, 1.98 V, low | -40 | 0.3484 | 0.3470 | ff_hot, fitted |
+| tt, 1.8 V, typical | 85 | 0.1015 | 0.1013 | tt, extrapolated |
+| tt, 1.8 V, typical | -40 | 0.2446 | 0.2438 | tt, fitted |
+| ss, 1.62 V, high | -40 | 0.1173 | 0.1169 | ss_cold, fitted |
+| ss, 1.62 V, high | 85 | 0.1558 | 0.1520 | ss_hot, fitted |
+| ff, 1.98 V, low | 85 | 0.1485 | 0.1454 | ff_hot, fitted |
+| ff, 1.98 V, low | -40 | 0.3834 | 0.3818 | ff_hot, fitted |
 
-At a fitted temperature the model is within 0.005 dB of the extracted attenuator. At tt the second fit is at -40 C, so 85 C lies 58 C outside both fits, and there the model reads 0.022 dB high because Ron does not follow a straight line in temperature that far. A first version fitted tt at 27 and 85 C and read 0.036 dB low at -40 C, the worst temperature, so the second fit moved to the cold end.
+The model is within 0.004 dB of the extracted attenuator at every point of the table. At tt the second fit is at -40 C, so 85 C lies 58 C outside both fits. On commit 980feaa, with the island junctions counted twice, the model read 0.022 dB high there, because Ron does not follow a straight line in temperature that far, and a first version that fitted tt at 27 and 85 C read 0.036 dB low at -40 C, the worst temperature. The second fit therefore moved to the cold end.
 
 ## 6. Files
 

@@ -13,6 +13,6 @@ Magic extracts one MOSFET a finger, and signoff simulates its netlist as it is. 
 
 ## 2. Fix
 
-The configuration signoff/crustep.toml gives signoff the project's own extraction of each drawn cell (`extracted`). `make merged` runs `signoff extract` on the cell, which writes Magic's netlist after the LVS match, and scripts/merge_fingers.tcl then writes every group of parallel fingers (same gate, body, model, length and pair of diffusion nets) back as one device with the summed width, areas and perimeters and nf set to the count. Every capacitor of Magic's netlist is kept. tests/fingers.test covers the merge.
+The configuration signoff/crustep.toml gives signoff the project's own extraction of each drawn cell (`extracted`), and signoff/rf_core.toml does the same for rf_core extracted whole. `make merged` runs `signoff extract` on the cell, which writes Magic's netlist after the LVS match, and scripts/merge_fingers.tcl then writes every group of parallel fingers (same gate, body, model, length and pair of diffusion nets) back as one device with the summed width, areas and perimeters and nf set to the count. The merge drops the capacitors of both island junctions, which the kit's diodes in crustep_rf model (doc/notes/island_capacitance.md), and keeps every other capacitor of Magic's netlist. tests/fingers.test covers the merge.
 
 The merged and unmerged netlists of the first cell_6db gave the same S-parameters within 0.02 dB of insertion loss in the reference state at 3.1 GHz and ss_cold (0.644 against 0.623 dB, the cell alone between 50 ohm ports). The merged device takes its stress and junction terms from nf, as the schematic does.
