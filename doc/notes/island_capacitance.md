@@ -57,6 +57,17 @@ The core_sparam bench simulates rf_core alone between 50 ohm ports with its isla
 
 The match gains 0.7 to 1.1 dB and the insertion loss falls by about 0.1 dB at every corner. The RMS attenuation error is no monotonic function of the capacitance: it falls at ss_hot and ff_hot and rises at tt (0.089 to 0.126 dB), because the steps were centred on the netlists that counted the junctions twice. Every figure stays within its limit. The worst match is now an S11 of -11.46 dB at ss_hot.
 
+The cold crossings lose margin. The RMS attenuation error of the sparam bench at the crossing corners is given in the following table, before from `make crossings` on commit 980feaa and after from `signoff sim benches/crossings.toml sparam --samples 0` on commit 06cb2fd, both on the extracted cells.
+
+| Crossing | Before (dB) | After (dB) |
+|---|---|---|
+| ff_hot_1v62 | 0.338 | 0.285 |
+| ff_cold_1v98 | 0.348 | 0.383 |
+| ss_hot_rclow | 0.439 | 0.379 |
+| ff_cold_rchigh | 0.445 | 0.478 |
+
+ff_cold_rchigh is left 0.022 dB inside the 0.5 dB limit, before the hand estimate of the switched-T arms' wiring, which added 0.021 dB on the netlists that counted the junctions twice. Code 1111 sits at the cold edge of its range there, so the steps need centring again on the new netlists.
+
 ## 4. Attempts
 
 The first extracted netlists kept the double count as a deliberate pessimism, on the view that extra linear capacitance could only make the match, phase and loss figures worse. Removing the island capacitors from the first extraction had moved the worst S11 of the cascade from -7.97 to -8.57 dB at ss_cold. That view does not hold for the attenuation error, which rose at tt once the capacitors were dropped, so the signed-off figures were not bounds. The drop now gives each junction one model, the kit's diode, in every netlist that signoff simulates.
