@@ -66,7 +66,7 @@ The cold crossings lose margin. The RMS attenuation error of the sparam bench at
 | ss_hot_rclow | 0.439 | 0.379 |
 | ff_cold_rchigh | 0.445 | 0.478 |
 
-ff_cold_rchigh is left 0.022 dB inside the 0.5 dB limit, before the hand estimate of the switched-T arms' wiring, which added 0.021 dB on the netlists that counted the junctions twice. Code 1111 sits at the cold edge of its range there, so the steps need centring again on the new netlists.
+ff_cold_rchigh is left 0.022 dB inside the 0.5 dB limit, before the hand estimate of the switched-T arms' wiring, which added 0.021 dB on the netlists that counted the junctions twice. Code 1111 reads +0.705 dB at 3.1 GHz there, most of it from the 6 dB and 3 dB cells (codes 1000 and 0100 at +0.460 and +0.210 dB), so the steps need centring again on the new netlists.
 
 ## 4. Attempts
 
