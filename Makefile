@@ -47,7 +47,8 @@ DRAWN   := cell_6db cell_3db cell_1p5db cell_0p75db
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/rf_core.gds $(BUILD)/rf_core/rf_core.spice
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/rf_core.gds $(BUILD)/rf_core/rf_core.spice \
+        $(BUILD)/layout/driver.gds
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/island.tcl layout/switched_t.tcl
 	@mkdir -p $(@D)
