@@ -7,13 +7,17 @@ source [file join [file dirname [file normalize [info script]]] island.tcl]
 
 set cell driver
 
+# Old outputs go first, so that a failed run leaves none that make could
+# take for current.
+file delete -force build/layout/$cell.gds build/layout/$cell.mag
+
 # ---------------------------------------------------------------------------
 # Device sizes, as in xschem/driver.sch
 # ---------------------------------------------------------------------------
 # Every device is a kit generator instance with its gate contacts in local
 # interconnect only (viagate 0), so the metal-1 strips of source and drain
 # run straight past them. The first inverter and MNb have their contacts on
-# one side, towards the middle of the pair. MPb alternates its contacts, so
+# one side, facing the gap between the nfets and the pfets. MPb alternates its contacts, so
 # a poly bar under it joins the middle finger to the outer two.
 
 set devices {
@@ -33,8 +37,7 @@ set diffusion {
 set strip_half 0.115    ;# metal-1 strip half width
 set strip_nf1  0.22     ;# strip centres of a single finger, either side
 set pitch      0.48     ;# strip pitch of MPb
-set pad_half   0.165    ;# gate contact li half width
-set pad_gap    0.235    ;# diffusion edge to gate contact li
+set pad_gap    0.235    ;# pfet diffusion edge to gate contact li, 0.19 on nfets
 set pad_h      0.17
 set poly_end   0.485    ;# diffusion edge to the far edge of MPb's contact poly
 set finger_end 0.13     ;# poly beyond the diffusion at a finger with no contact
@@ -85,7 +88,7 @@ set ntap_lo     14.8
 set vdd_lo      14.55
 set height      15.6
 
-set width [expr {2 * $margin + [llength $pairs] / 2 * $slot - ($slot - $line_x - $land / 2.0)}]
+set width [expr {2 * $margin + ([llength $pairs] / 2 - 1) * $slot + $line_x + $land / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -117,7 +120,7 @@ proc landing {x y} {
     island::stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 1 2
 }
 
-# Tap row of diffusion TYPE with its contacts, under a metal-1 rail
+# Tap row of the given diffusion and contact types, under a metal-1 rail
 proc tap_row {diffusion cut x1 y1 x2 y2} {
     island::rect $diffusion $x1 $y1 $x2 $y2
     island::rect $cut  [expr {$x1 + 0.12}] [expr {$y1 + 0.165}] [expr {$x2 - 0.12}] [expr {$y2 - 0.165}]
@@ -237,7 +240,6 @@ foreach port $ports {
 # Output
 # ---------------------------------------------------------------------------
 
-file delete -force build/layout/$cell.gds
 drc on
 drc check
 drc catchup
