@@ -348,6 +348,13 @@ foreach entry $nodes {
     puts [format "node %-5s resistor %s" $node [instance list celldef RB_$node]]
 }
 
+# DRC left on, so an undersized via shows in the log
+drc on
+drc check
+drc catchup
+select top cell
+puts "$cell drc [drc list count total]"
+
 set resistor [instance list celldef RB_rfin]
 cellname filepath $cell $library
 cellname filepath $resistor $library

@@ -369,5 +369,11 @@ foreach name {R1a R1b} {
 puts [format "%s RWB w=%.3f l=%.3f" $cell $rwb_w $rwb_drawn]
 puts [format "%s RWS w=%.3f l=%.3f" $cell $rws_w $rws_drawn]
 
+# DRC left on, so an undersized via shows in the log
+drc on
+drc check
+drc catchup
+select top cell
+puts "$cell drc [drc list count total]"
 island::finish $cell
 quit -noprompt
