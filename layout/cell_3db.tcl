@@ -99,29 +99,60 @@ set ra1 [island::segments RA1 $ra_nx $ra_l $x_ra1 $ra_bot turned]
 set rb  [island::segments RB  $rb_nx $rb_l $x_rb  $rb_bot turned]
 set rs  [island::segments RS  $rs_nx $rs_l $x_rs  $rs_bot]
 
-# Out heads straight up into the line
-foreach strap [list [dict get $ra2 left] [dict get $rb right]] {
-    lassign [island::landing $strap] x1 - x2 -
-    island::stack $x1 [expr {0.5 - $line_w / 2.0}] $x2 [expr {$line_w / 2.0 - 0.5}] 1 4
-}
+# Out heads: whole straps to metal 4, into the line. Under RA2 the metal 4
+# stops short of the link from CPH to the tee, which passes below it.
+set ra2_out [island::landing [dict get $ra2 left]]
+set rb_out  [island::landing [dict get $rb right]]
+set link_y2 [expr {$cph_top + 1.7}]
+lassign $ra2_out x1 y1 x2 y2
+island::stack $x1 $y1 $x2 $y2 1 3
+island::stack $x1 [expr {$link_y2 + 0.4}] $x2 $y2 3 4
+island::stack {*}$rb_out 1 4
 
-# In: the facing heads of RA1 and RB, up beside the line to metal 5
+# In heads: the facing straps of RA1 and RB, whole to metal 3 and metal 5.
+# Metal 4 and its cuts stay 0.4 um off the out line above and below it
+# (met4.5b).
+set ra1_in [island::landing [dict get $ra1 right]]
+set rb_in  [island::landing [dict get $rb left]]
+set off_line [expr {$line_w / 2.0 + 0.4}]
+foreach box [list $ra1_in $rb_in] {
+    lassign $box x1 y1 x2 y2
+    island::stack $x1 $y1 $x2 $y2 1 3
+    island::stack $x1 $off_line $x2 $y2 3 5
+    island::stack $x1 $y1 $x2 [expr {-$off_line}] 3 5
+    island::rect m5 $x1 $y1 $x2 $y2
+}
 lassign [dict get $ra1 right] ix1 iy1 - iy2
 lassign [dict get $rb left] - - ix2 -
 island::rect m1 $ix1 $iy1 $ix2 $iy2
-set in_x2 [expr {$ix2 - 0.2}]
-set in_y2 [expr {$iy2 - 0.2}]
-island::stack [expr {$ix1 + 0.2}] [expr {$line_w / 2.0 + 0.5}] $in_x2 $in_y2 1 5
-island::stack 0.8 -2.0 2.4 2.0 4 5
-island::rect m5 0.8 -2.0 2.4 $in_y2
-island::rect m5 0.8 [expr {$line_w / 2.0 + 0.5}] $in_x2 $in_y2
+lassign $ra1_in jx1 jy1 - jy2
+set in_x2 [lindex $rb_in 2]
+foreach layer {m2 m3 m5} {
+    island::rect $layer $jx1 $jy1 $in_x2 $jy2
+}
+island::rect m4 $jx1 $off_line $in_x2 $jy2
+island::rect m4 $jx1 $jy1 $in_x2 [expr {-$off_line}]
+
+# In route: metal 5 from the stub over RWB and M1 to the in heads, its
+# middle drawn as RWI
+set port_in [list 0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]]
+island::stack {*}$port_in 4 5
+set route_y1 [expr {$line_w / 2.0 + 0.5}]
+set route_y2 14.0
+set riw_x1 [expr {$x_m1 + 0.6}]
+set riw_x2 [expr {$jx1 - 1.0}]
+island::rect m5 0 [expr {-$line_w / 2.0}] $x_m1 $route_y2
+island::rect m5 0 $route_y1 $riw_x1 $route_y2
+island::rect rm5 $riw_x1 $route_y1 $riw_x2 $route_y2
+island::rect m5 $riw_x2 $route_y1 $in_x2 $route_y2
+island::net in_heads metal5 [expr {$riw_x2 + 0.5}] [expr {($route_y1 + $route_y2) / 2.0}]
 
 # Tee: the facing heads of RA2 and RA1 and the top of RS, joined on metal 1
 lassign [dict get $ra2 right] tx1 - - ty2
 lassign [dict get $ra1 left] - - tx2 -
 island::rect m1 $tx1 [lindex [dict get $rs top] 1] $tx2 $ty2
 island::net t metal1 [expr {($tx1 + $tx2) / 2.0}] [expr {$ra_bot + 1.0}]
-set rs_t [island::landing [dict get $rs top] left 1.6]
+set rs_t [island::landing [dict get $rs top]]
 island::stack {*}$rs_t 1 4
 
 # ---------------------------------------------------------------------------
@@ -130,11 +161,12 @@ island::stack {*}$rs_t 1 4
 # The top plate reaches the tee over the bottom-plate strap of CPH
 set cph [island::mim CPH $cph_side [expr {$x_rs - $space - $cph_side - 1.86}] $cph_bot]
 lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
-lassign $rs_t rtx1 rty1 rtx2 rty2
+lassign $rs_t rtx1 rty1
+set rtx2 [expr {$rtx1 + 1.6}]
 set drop [expr {$cph_x1 + $cph_side - 2.0}]
 island::rect m4 $drop [expr {$cph_y2 - 1.0}] [expr {$drop + 2.0}] [expr {$cph_y2 + 0.3}]
-island::rect m4 $drop [expr {$cph_y2 + 0.3}] $rtx2 [expr {$cph_y2 + 1.7}]
-island::rect m4 $rtx1 $rty1 $rtx2 [expr {$cph_y2 + 1.7}]
+island::rect m4 $drop [expr {$cph_y2 + 0.3}] $rtx2 $link_y2
+island::rect m4 $rtx1 $rty1 $rtx2 $link_y2
 
 set m2 [island::draw $cell 2 $finger_w $m2_nf $m2_rows $x_m2 $y_shunt gate bottom]
 set m3 [island::draw $cell 3 $finger_w $m3_nf $m3_rows $x_m3 $y_shunt gate bottom]
@@ -152,7 +184,13 @@ set rs_a [island::landing [dict get $rs bottom]]
 lassign $rs_a sx1 sy1 sx2 sy2
 set y_island [expr {$y_shunt + $m2_h + 0.1}]
 island::stack {*}$rs_a 1 4
-island::rect m4 [expr {$sx2 - 1.6}] [expr {$ay2 - 1.0}] $ax2 $sy2
+set rwa_x1 [expr {$sx2 - 1.6}]
+set rwa_y1 [expr {$ay2 + 0.2}]
+set rwa_y2 [expr {$sy1 - 0.2}]
+island::rect m4  $rwa_x1 [expr {$ay2 - 1.0}] $ax2 $rwa_y1
+island::rect rm4 $rwa_x1 $rwa_y1 $ax2 $rwa_y2
+island::rect m4  $rwa_x1 $rwa_y2 $ax2 $sy2
+island::net a_heads metal4 [expr {($sx1 + $sx2) / 2.0}] [expr {($sy1 + $sy2) / 2.0}]
 island::rect m4 [expr {$cph_x2 - 0.48}] $y_island [expr {$cph_x2 - 0.02}] [expr {$cph_y1 + 1.0}]
 island::rect m4 [expr {$cph_x2 - 0.48}] $y_island [expr {$sx1 + 1.6}] [expr {$sy1 + 1.0}]
 island::net a metal4 [expr {($ax1 + $ax2) / 2.0}] [expr {$ay2 - 1.5}]
@@ -202,7 +240,21 @@ set rws_length [island::vss_strap [dict get $m3 drain] left [expr {$x_sh - 0.1}]
 # ---------------------------------------------------------------------------
 island::frame $width [list $x_sh $x_vdd $x_vss] [list $y_sh $y_vdd2 $y_vss1] $y_top $y_bottom $y_rail
 
+# ---------------------------------------------------------------------------
+# Landings, metal resistors and DRC
+# ---------------------------------------------------------------------------
+island::report_landing RA1 in  full $ra1_in 5
+island::report_landing RB  in  full $rb_in 5
+island::report_landing RA2 out full $ra2_out 4
+island::report_landing RB  out full $rb_out 4
+island::report_landing RS  t   full $rs_t 4
+island::report_landing RS  a   full $rs_a 4
+island::report_port in $port_in
+
 puts [format "RWB W=%.2f L=%.2f" $rwb_w $rwb_length]
 puts [format "RWS W=%.2f L=%.2f" $rws_w $rws_length]
+puts [format "RWI W=%.3f L=%.3f" [expr {$route_y2 - $route_y1}] [expr {$riw_x2 - $riw_x1}]]
+puts [format "RWA W=%.3f L=%.3f" [expr {$ax2 - $rwa_x1}] [expr {$rwa_y2 - $rwa_y1}]]
+island::drc_report
 island::finish $cell
 quit -noprompt

@@ -114,31 +114,49 @@ set ra1 [island::segments RA1 $ra_nx $ra_l [expr {$x_gap - $res_gap / 2.0 - $ra_
 set ra2 [island::segments RA2 $ra_nx $ra_l [expr {$x_gap + $res_gap / 2.0}] $ra_bot turned]
 set rs  [island::segments RS  $rs_nx $rs_l [expr {$x_gap - $rs_w / 2.0}] $rs_bot]
 
-# In: metal 5 over RWB and M1 to the bottom of RB and the left heads of
-# RA1, and metal 4 into the CS top plate. The landing on RB sits over the
-# left of the top plate, so that its metal 4 drops straight in.
-lassign [dict get $rb bottom] - by1 - by2
-set rb_in  [list [expr {$cs_x1 + 0.6}] [expr {$by1 + 0.2}] [expr {$cs_x1 + 2.2}] [expr {$by2 - 0.2}]]
-set ra1_in [island::landing [dict get $ra1 left] top 1.6]
-island::stack {*}$rb_in 1 5
+# In: metal 5 from the stub over RWB and M1 to the in heads of RA1, and
+# metal 4 from there over the top plate of CS to the in heads of RB. RB's
+# body is too short for metal 5 on both rows of heads, so its in heads
+# stop at metal 4. Every landing covers its whole head strap.
+set rb_in  [island::landing [dict get $rb bottom]]
+set ra1_in [island::landing [dict get $ra1 left]]
+set rb_out [island::landing [dict get $rb top]]
+island::stack {*}$rb_in 1 4
 island::stack {*}$ra1_in 1 5
-island::stack 0.8 -2.0 2.4 2.0 4 5
-island::rect m5 0.8 [lindex $ra1_in 1] [lindex $rb_in 2] [lindex $rb_in 3]
-island::rect m4 [lindex $rb_in 0] [expr {$cs_y2 - 0.6}] [lindex $rb_in 2] [lindex $rb_in 1]
-island::rect m4 [lindex $ra1_in 0] [lindex $ra1_in 1] [lindex $rb_in 2] [expr {$cs_y1 + 0.6}]
+set port_in [list 0 [expr {-$line_w / 2.0}] $stub [expr {$line_w / 2.0}]]
+island::stack {*}$port_in 4 5
 
-# Out: metal 5 over M2 from its source to the top of RB and of RA2. The
+set in_x2  [expr {$cs_x1 + 2.2}]
+set in_y1  [expr {[lindex $ra1_in 3] - 1.6}]
+set in_y2  [expr {min([lindex $rb_in 3] - 0.32, [lindex $rb_out 1] - 1.6)}]
+set riw_x1 [expr {$stub + 0.8}]
+set riw_x2 [expr {[lindex $ra1_in 0] - 1.0}]
+island::rect m5 0 $in_y1 $riw_x1 $in_y2
+island::rect rm5 $riw_x1 $in_y1 $riw_x2 $in_y2
+island::rect m5 $riw_x2 $in_y1 $in_x2 $in_y2
+island::net in_heads metal5 [expr {$riw_x2 + 0.5}] 0
+island::rect m4 [lindex $rb_in 0] $in_y1 $in_x2 [lindex $rb_in 3]
+island::stack [lindex $rb_in 0] [expr {[lindex $ra1_in 3] + 0.4}] [expr {$cs_x1 - 0.1}] \
+    [expr {[lindex $rb_in 1] - 0.4}] 4 5
+
+# Out: metal 5 over M2 from its source to the out heads of RB and RA2. The
 # plate stays off the drain strap of M2 but for two crossings, because
 # out over s adds to the off capacitance of M2.
-set rb_out  [island::landing [dict get $rb top] right 1.6]
-set ra2_out [island::landing [dict get $ra2 right] top 1.6]
+set ra2_out [island::landing [dict get $ra2 right]]
 island::stack {*}$rb_out 1 5
 island::stack {*}$ra2_out 1 5
-set plate_x [expr {$dx2 + 0.5}]
-island::stack [expr {$ox1 - 0.1}] [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {$line_w / 2.0}] 4 5
-island::rect m5 $plate_x [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {-$y_series - 1.5}]
+set plate_x  [expr {$dx2 + 0.5}]
+set port_out [list [expr {$ox1 - 0.1}] [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] [expr {$line_w / 2.0}]]
+island::stack {*}$port_out 4 5
+set row_x1 [expr {$plate_x + 2.4}]
+set row_x2 [expr {$ox1 - 0.4}]
+set out_y2 [expr {-$y_series - 1.5}]
+island::rect m5 $plate_x [expr {-$line_w / 2.0}] $row_x1 $out_y2
+island::rect rm5 $row_x1 [expr {-$line_w / 2.0}] $row_x2 $out_y2
+island::rect m5 $row_x2 [expr {-$line_w / 2.0}] [expr {$ox2 + 0.1}] $out_y2
+island::net out_heads metal5 [expr {$plate_x + 1.0}] 0
 island::rect m5 [lindex $rb_out 0] [lindex $rb_out 1] [expr {$plate_x + 2.0}] [lindex $rb_out 3]
-island::rect m5 [lindex $ra2_out 0] [lindex $ra2_out 1] $plate_x [expr {[lindex $ra2_out 1] + 3.0}]
+island::rect m5 [lindex $ra2_out 0] [expr {[lindex $ra2_out 3] - 1.6}] $plate_x [expr {[lindex $ra2_out 3] + 1.4}]
 
 # Tee: the facing heads of RA1 and RA2 and the top of RS, joined on metal 1
 lassign [dict get $ra1 right] tx1 - - ty2
@@ -150,11 +168,12 @@ island::net t metal1 $x_gap [expr {$ra_bot + 1.0}]
 # Shunt arm: CPH under M1, stack M3 M4 with CT
 # ---------------------------------------------------------------------------
 # CPH is mirrored so that its bottom-plate strap faces M3 and its top
-# plate faces the tee.
-set cph [island::mim CPH $cph_side [expr {$x_m1 + $series_w - $cph_side - 1.86}] $cph_bot]
+# plate faces the tee. It keeps 1.34 um from the metal 3 of the in heads
+# of RA1 (capm.11).
+set cph [island::mim CPH $cph_side [expr {$x_m1 + $series_w - $cph_side - 2.16}] $cph_bot]
 set cph [island::mirror CPH]
 lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
-set rs_t [island::landing [dict get $rs top] left 1.6]
+set rs_t [island::landing [dict get $rs top]]
 lassign $rs_t rtx1 rty1 rtx2 rty2
 island::stack {*}$rs_t 1 4
 island::rect m4 [expr {$cph_x2 - 2.0}] $rty1 [expr {$cph_x2 - 0.4}] [expr {$cph_y1 + 1.2}]
@@ -252,7 +271,22 @@ set rws_length [island::vss_strap [dict get $m4 source] right [expr {$x_vss + $s
 # ---------------------------------------------------------------------------
 island::frame $width [list $x_sh $x_vdd $x_vss] [list $y_sh $y_vdd2 $y_vss1] $y_top $y_bottom $y_rail
 
+# ---------------------------------------------------------------------------
+# Landings, metal resistors and DRC
+# ---------------------------------------------------------------------------
+island::report_landing RA1 in  full $ra1_in 5
+island::report_landing RB  in  full $rb_in 4
+island::report_landing RB  out full $rb_out 5
+island::report_landing RA2 out full $ra2_out 5
+island::report_landing RS  t   full $rs_t 4
+island::report_landing RS  a   full $rs_a 5
+island::report_port in  $port_in
+island::report_port out $port_out
+
 puts [format "RWB W=%.2f L=%.2f" $rwb_w $rwb_length]
 puts [format "RWS W=%.2f L=%.2f" $rws_w $rws_length]
+puts [format "RWI W=%.3f L=%.3f" [expr {$in_y2 - $in_y1}] [expr {$riw_x2 - $riw_x1}]]
+puts [format "RWO W=%.3f L=%.3f" [expr {$out_y2 + $line_w / 2.0}] [expr {$row_x2 - $row_x1}]]
+island::drc_report
 island::finish $cell
 quit -noprompt

@@ -21,8 +21,8 @@
 #     leaves the island. The outline does not depend on them.
 #     Outlines of two islands must stay 5.5 um apart (dnwell.3).
 # The wiring helpers below it (rect, stack, bounds, place, xhigh,
-# segments, landing, mim, pad_to, mirror, tap_down, strap, pin, net, rail,
-# finish) work in um, and those that place a kit device return its box
+# segments, landing, cuts, report_landing, report_port, drc_report, mim,
+# pad_to, mirror, tap_down, strap, pin, net, rail, finish) work in um, and those that place a kit device return its box
 # {x1 y1 x2 y2}. The parts at the end (levels, start, rf_line, bias,
 # mid_bias, vss_strap, frame) are shared by cell_6db and cell_3db.
 
@@ -397,6 +397,41 @@ proc island::landing {strap {end ""} {size 0}} {
         default {error "island: landing end is left, right, bottom or top"}
     }
     return [round [list $x1 $y1 $x2 $y2]]
+}
+
+# Cuts of each via level from FROM up to TO inside a box, counted on the
+# CIF that goes into the GDS. A via drawn too small for a cut counts zero.
+proc island::cuts {x1 y1 x2 y2 from to} {
+    set counts {}
+    for {set level $from} {$level < $to} {incr level} {
+        feedback clear
+        box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+        cif see VIA$level
+        lappend counts via$level [feedback count]
+        feedback clear
+    }
+    return $counts
+}
+
+# Landing line of a step resistor: its NODE, whether the stack covers the
+# whole head strap (full) or part of it, and the cuts of every via level
+# in BOX up to metal TOP
+proc island::report_landing {resistor node cover box top} {
+    puts [concat landing $resistor $node $cover [cuts {*}$box 1 $top]]
+}
+
+# Port line: the via4 cuts where NODE changes from metal 4 to metal 5
+proc island::report_port {node box} {
+    puts [concat port $node [cuts {*}$box 4 5]]
+}
+
+# DRC of the whole cell, which stays on while the cell is drawn
+proc island::drc_report {} {
+    select top cell
+    drc check
+    drc catchup
+    puts "drc errors [drc list count total]"
+    select clear
 }
 
 proc island::mim {name side x y} {

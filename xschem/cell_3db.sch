@@ -25,7 +25,7 @@ C {iopin.sym} -1300 -560 0 0 {name=p_dnw3 lab=dnw3}
 T {Bridged-T network} -950 -1080 0 0 0.40 0.40 {}
 L 4 -950 -1055 1050 -1055 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -900 -950 0 0 {name=RA1 L=1.32 model=res_high_po_5p73 spiceprefix=X mult=3}
-C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in}
+C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -900 -920 1 0 {name=l_ra1_m sig_type=std_logic lab=t}
 C {lab_pin.sym} -920 -950 0 0 {name=l_ra1_b sig_type=std_logic lab=vss}
 T {49.2 ohm arm, 3 x 1.32 um. Every step resistor
@@ -38,20 +38,20 @@ C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.94 model=res_high_po_5p73 spiceprefix=X mult=5}
-C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in}
+C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
 T {25.2 ohm bridge, 5 x 0.94 um. Above the ideal
 20.6 ohm to cover the reference-state loss.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=2.26 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {lab_pin.sym} 300 -980 3 0 {name=l_rs_p sig_type=std_logic lab=t}
-C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a}
+C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a_heads}
 C {lab_pin.sym} 280 -950 0 0 {name=l_rs_b sig_type=std_logic lab=vss}
 T {100.4 ohm, 2 x 2.26 um, matched to the bridge,
 less the 7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=6.59 L=6.59 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
-C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
+C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a_heads}
 T {90 fF. Gives the attenuation state the lag
 that the off stack gives the reference state.} 740 -980 0 0 0.20 0.20 {}
 T {Switches} -950 -480 0 0 0.40 0.40 {}
@@ -157,3 +157,13 @@ C {lab_pin.sym} 1100 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1100 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Drawn metal-4 strap from M3 to the vss
 rail, 10 by 13.41 um (0.06 ohm).} 1140 20 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_m5.sym} 1100 -750 0 0 {name=RWI W=8.5 L=24.445 model=res_generic_m5 mult=1}
+C {lab_pin.sym} 1100 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
+C {lab_pin.sym} 1100 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
+T {Drawn metal-5 route from the in stub back
+over M1 to the heads of RA1 and RB (0.08 ohm)} 1140 -780 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_m4.sym} 1100 -550 0 0 {name=RWA W=2.85 L=3.88 model=res_generic_m4 mult=1}
+C {lab_pin.sym} 1100 -580 0 0 {name=l_rwa_p sig_type=std_logic lab=a_heads}
+C {lab_pin.sym} 1100 -520 0 0 {name=l_rwa_m sig_type=std_logic lab=a}
+T {Drawn metal-4 strip from the heads of RS
+down to M2 (0.06 ohm)} 1140 -580 0 0 0.20 0.20 {}

@@ -27,7 +27,7 @@ C {iopin.sym} -1300 -480 0 0 {name=p_dnw4 lab=dnw4}
 T {Bridged-T network} -950 -1080 0 0 0.40 0.40 {}
 L 4 -950 -1055 1050 -1055 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -900 -950 0 0 {name=RA1 L=1.32 model=res_high_po_5p73 spiceprefix=X mult=3}
-C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in}
+C {lab_pin.sym} -900 -980 3 0 {name=l_ra1_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -900 -920 1 0 {name=l_ra1_m sig_type=std_logic lab=t}
 C {lab_pin.sym} -920 -950 0 0 {name=l_ra1_b sig_type=std_logic lab=vss}
 T {49.2 ohm arm, 3 x 1.32 um. Every step resistor
@@ -36,12 +36,12 @@ contact heads, in the fewest segments that
 keep each 0.5 um or longer.} -860 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -500 -950 0 0 {name=RA2 L=1.32 model=res_high_po_5p73 spiceprefix=X mult=3}
 C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
-C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out}
+C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.93 model=res_high_po_5p73 spiceprefix=X mult=2}
-C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in}
-C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out}
+C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
+C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
 T {62.7 ohm bridge, 2 x 0.93 um. Above the ideal
 49.8 ohm to cover the reference-state loss.} -60 -980 0 0 0.20 0.20 {}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 320 -320 0 1 {name=l33 sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 320 -350 0 1 {name=l34 sig_type=std_logic lab=pw4}
 T {165 um, bottom of the shunt stack} 440 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CS model=cap_mim_m3_1 W=6.37 L=6.37 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -380 3 0 {name=l35 sig_type=std_logic lab=in}
+C {lab_pin.sym} 700 -380 3 0 {name=l35 sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} 700 -320 1 0 {name=l36 sig_type=std_logic lab=s}
 T {84 fF. Out swings half as far as in, so
 the off series stack needs this to split
@@ -187,10 +187,19 @@ C {sky130_fd_pr/res_generic_m4.sym} 2300 -350 0 0 {name=RWB W=10 L=6.05 model=re
 C {lab_pin.sym} 2300 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Drawn metal-4 strap from the line to M1,
-10 by 6.05 um (0.03 ohm). The other branch
-metal is not in the netlist.} 2340 -380 0 0 0.20 0.20 {}
+10 by 6.05 um (0.03 ohm)} 2340 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 2300 50 0 0 {name=RWS W=10 L=12.57 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Drawn metal-4 strap from M4 to the vss
 rail, 10 by 12.57 um (0.06 ohm).} 2340 20 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.375 L=17.86 model=res_generic_m5 mult=1}
+C {lab_pin.sym} 2300 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
+C {lab_pin.sym} 2300 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
+T {Drawn metal-5 plate from the in stub over
+M1 to the heads of RA1 and RB (0.04 ohm)} 2340 -780 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_generic_m5.sym} 2300 -550 0 0 {name=RWO W=15 L=6.6 model=res_generic_m5 mult=1}
+C {lab_pin.sym} 2300 -580 0 0 {name=l_rwo_p sig_type=std_logic lab=out_heads}
+C {lab_pin.sym} 2300 -520 0 0 {name=l_rwo_m sig_type=std_logic lab=out}
+T {Drawn metal-5 plate over M2 from the out
+heads of RB and RA2 to the line (0.01 ohm)} 2340 -580 0 0 0.20 0.20 {}
