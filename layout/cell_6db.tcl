@@ -19,7 +19,7 @@ set shunt_rows   2
 set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
 set ra_l         1.32
 set rb_nx        2
-set rb_l         0.93
+set rb_l         0.89
 set rs_nx        3
 set rs_l         0.74
 set cph_side     7.44

@@ -37,11 +37,11 @@ C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.94 model=res_high_po_5p73 spiceprefix=X mult=5}
+C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.89 model=res_high_po_5p73 spiceprefix=X mult=5}
 C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
-T {25.2 ohm bridge, 5 x 0.94 um. Above the ideal
+T {24.6 ohm bridge, 5 x 0.89 um. Above the ideal
 20.6 ohm to cover the reference-state loss.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=2.26 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {lab_pin.sym} 300 -980 3 0 {name=l_rs_p sig_type=std_logic lab=t}
@@ -150,8 +150,7 @@ C {sky130_fd_pr/res_generic_m4.sym} 1100 -350 0 0 {name=RWB W=10 L=6.05 model=re
 C {lab_pin.sym} 1100 -380 0 0 {name=l_rwb_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 -320 0 0 {name=l_rwb_m sig_type=std_logic lab=in_strap}
 T {Drawn metal-4 strap from the line to M1,
-10 by 6.05 um (0.03 ohm). The other branch
-metal is not in the netlist.} 1140 -380 0 0 0.20 0.20 {}
+10 by 6.05 um (0.03 ohm)} 1140 -380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_generic_m4.sym} 1100 50 0 0 {name=RWS W=10 L=13.41 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 1100 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
@@ -162,7 +161,7 @@ C {lab_pin.sym} 1100 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
 T {Drawn metal-5 route from the in stub back
 over M1 to the heads of RA1 and RB (0.08 ohm)} 1140 -780 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1100 -550 0 0 {name=RWA W=2.85 L=3.88 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1100 -550 0 0 {name=RWA W=2.8 L=3.88 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 -580 0 0 {name=l_rwa_p sig_type=std_logic lab=a_heads}
 C {lab_pin.sym} 1100 -520 0 0 {name=l_rwa_m sig_type=std_logic lab=a}
 T {Drawn metal-4 strip from the heads of RS

@@ -39,11 +39,11 @@ C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.93 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.89 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
-T {62.7 ohm bridge, 2 x 0.93 um. Above the ideal
+T {61.6 ohm bridge, 2 x 0.89 um. Above the ideal
 49.8 ohm to cover the reference-state loss.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=0.74 model=res_high_po_5p73 spiceprefix=X mult=3}
 C {lab_pin.sym} 300 -980 3 0 {name=l_rs_p sig_type=std_logic lab=t}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Drawn metal-4 strap from M4 to the vss
 rail, 10 by 12.57 um (0.06 ohm).} 2340 20 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.375 L=17.86 model=res_generic_m5 mult=1}
+C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.335 L=17.86 model=res_generic_m5 mult=1}
 C {lab_pin.sym} 2300 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
 T {Drawn metal-5 plate from the in stub over
