@@ -130,7 +130,7 @@ set in_x2  [expr {$cs_x1 + 2.2}]
 set in_y1  [expr {[lindex $ra1_in 3] - 1.6}]
 set in_y2  [expr {min([lindex $rb_in 3] - 0.32, [lindex $rb_out 1] - 1.6)}]
 set riw_x1 [expr {$stub + 0.8}]
-set riw_x2 [expr {[lindex $ra1_in 0] - 1.0}]
+set riw_x2 [expr {$x_m1 + $series_w - 0.2}]
 island::rect m5 0 $in_y1 $riw_x1 $in_y2
 island::rect rm5 $riw_x1 $in_y1 $riw_x2 $in_y2
 island::rect m5 $riw_x2 $in_y1 $in_x2 $in_y2

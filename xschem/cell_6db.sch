@@ -193,7 +193,7 @@ C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Drawn metal-4 strap from M4 to the vss
 rail, 10 by 12.57 um (0.06 ohm).} 2340 20 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.335 L=17.86 model=res_generic_m5 mult=1}
+C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.335 L=17.8 model=res_generic_m5 mult=1}
 C {lab_pin.sym} 2300 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
 T {Drawn metal-5 plate from the in stub over
