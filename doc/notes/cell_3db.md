@@ -43,3 +43,18 @@ The fingers are folded into rows inside one p-well, with the island 1.5 um large
 ## 4. Drawn cell
 
 The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_3db.tcl prints and spice/crustep_rf.spice carries.
+
+## 5. Landings and metal to the nodes
+
+Every landing of a step resistor covers its whole head strap. The out heads of RA2 and RB run up and down their straps on metal 1 to 4 into the metal-4 out line, and under RA2 the metal 4 stops short of the link from CPH to the tee. The in heads of RA1 and RB lie under the out line, so they carry metal 1 to 3 and metal 5 over the whole strap, and metal 4 with the via3 and via4 cuts above and below the line, 0.4 um clear of it (met4.5b). Both rows of in heads are joined on every layer but metal 4 across the gap between them. The metal-5 route runs from the in stub back over M1 to the in heads (8.5 um wide, from 0.5 um above the line to 14 um), and the in port changes from metal 4 to metal 5 over the whole in stub with six via4 cuts. The heads of RS rise to metal 4, the top row for CPH and the bottom row for M2 and CPH. The cut counts that layout/cell_3db.tcl prints on commit ab0f2ff are given in the following table.
+
+| Landing | Top metal | via1 | via2 | via3 | via4 |
+|---|---|---|---|---|---|
+| RA1 in | 5 | 216 | 132 | 48 | 4 |
+| RB in | 5 | 372 | 225 | 141 | 11 |
+| RA2 out | 4 | 216 | 132 | 120 | |
+| RB out | 4 | 372 | 225 | 225 | |
+| RS t, RS a | 4 | 140 | 84 | 84 | |
+| In port change | 5 | | | | 6 |
+
+The middle of the in route is drawn as res_generic_m5 with the rm5 marker, RWI (8.5 by 24.445 um, 0.080 ohm at 27 C), and the metal-4 strip from the bottom heads of RS down to the collector of M2 as res_generic_m4 with the rm4 marker, RWA (2.8 by 3.88 um, 0.064 ohm). The cuts are estimated in section 4 of the note on wiring resistance. RB was centred again at five segments of 0.89 um (24.6 ohm at 27 C) on the extracted cascade (note on centring, section 4). The shorter bridge narrows the cell to 42.88 by 70.34 um in build/layout/cell_3db.gds (42.93 um wide before).

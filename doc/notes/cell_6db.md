@@ -48,3 +48,17 @@ The fingers of each switch are folded into three rows inside one p-well (19.5 um
 ## 5. Drawn cell
 
 The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_6db.tcl prints and spice/crustep_rf.spice carries.
+
+## 6. Landings and metal to the nodes
+
+Every landing of a step resistor covers its whole head strap. The in heads of RA1 and the out heads of RA2 and RB rise to metal 5, the bottom heads of RS (node a) too, and the in heads of RB stop at metal 4, because its body is too short for metal 5 on both rows of heads. The in plate reaches them through a metal-4 column beside the top plate of CS. The top heads of RS rise to metal 4 for CPH, and the tee joins RA1, RA2 and RS on metal 1. The in port changes from metal 4 to metal 5 over the whole in stub, and the out line at the source collector of M2, each with six via4 cuts. CPH moved 0.3 um left to keep 1.34 um from the metal 3 of the in heads of RA1 (capm.11). The cut counts that layout/cell_6db.tcl prints on commit ab0f2ff are given in the following table.
+
+| Landing | Top metal | via1 | via2 | via3 | via4 |
+|---|---|---|---|---|---|
+| RA1 in, RA2 out, RS a | 5 | 216 | 132 | 129 | 11 |
+| RB in | 4 | 140 | 84 | 84 | |
+| RB out | 5 | 140 | 84 | 84 | 7 |
+| RS t | 4 | 216 | 132 | 129 | |
+| In and out port changes | 5 | | | | 6 |
+
+The metal-5 plates between the heads and the line are drawn as res_generic_m5 with the rm5 marker, RWI (12.335 by 17.8 um, 0.040 ohm at 27 C) from in to the in heads over RWB and M1, and RWO (15 by 6.6 um, 0.012 ohm) from the out heads to the line over M2. The cuts are estimated in section 4 of the note on wiring resistance. RB was centred again at two segments of 0.89 um (61.6 ohm at 27 C) on the extracted cascade (note on centring, section 4). The cell measures 52.14 by 83.93 um in build/layout/cell_6db.gds, unchanged by the new landings.

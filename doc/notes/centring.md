@@ -32,3 +32,29 @@ With the step resistors drawn as PDK devices that carry their heads (doc/notes/p
 | 18.96 / 34.92 | ff_cold_rchigh | -0.020 | -0.058 | +0.589 | 0.426 |
 
 The 6 dB and 3 dB bits, whose spread over the crossings comes from the switches' Ron, set the rest of code 1111's span, so the arms can only balance the two bounding crossings. The arms were drawn at 20.24 and 36.20 um, which balances them on the extracted netlists. The shortest pair balances them with the arm metal of doc/notes/wiring_resistance.md (section 3) counted, and both pairs stay inside the row.
+
+## 4. Bridge resistors after the landings were redrawn
+
+The merged netlists lost Magic's island-junction capacitors (the kit's diodes model those junctions), and the landings of the bridged-T step resistors were redrawn over their whole head straps with the metal to their nodes drawn as kit metal resistors (note on wiring resistance, section 4). On the first drawing of the new landings (commit 32000b6) the 6 dB and 3 dB steps sat high at tt and at the cold crossings, and ff_cold_rchigh bounded the cascade. The step errors at 3.1 GHz and the RMS attenuation errors of that drawing are given in the following table.
+
+| Corner | 0100 (dB) | 1000 (dB) | 1111 (dB) | RMS attenuation error (dB) |
+|---|---|---|---|---|
+| tt | +0.027 | +0.047 | +0.160 | 0.133 |
+| ss_cold | +0.054 | +0.118 | +0.048 | 0.123 |
+| ss_hot | -0.075 | -0.160 | -0.071 | 0.147 |
+| ff_hot | -0.030 | -0.172 | -0.088 | 0.143 |
+| ff_cold_1v98 | +0.181 | +0.344 | +0.532 | 0.388 |
+| ss_hot_rclow | -0.132 | -0.371 | -0.465 | 0.373 |
+| ff_cold_rchigh | +0.217 | +0.466 | +0.715 | 0.484 |
+
+The bridges were shortened in scratch copies of both the merged and the schematic netlists (signoff checks that each extraction matches its schematic), and the sparam deck was run through a scratch configuration that holds the crossing corners too. The trials are given in the following table, with RB as segments times body length and the RMS attenuation error in dB.
+
+| Trial | RB, cell_6db | RB, cell_3db | RA, both cells | tt | ss_hot | ss_hot_rclow | ff_cold_rchigh |
+|---|---|---|---|---|---|---|---|
+| First drawing | 2 x 0.93 um (62.7 ohm) | 5 x 0.94 um (25.2 ohm) | 3 x 1.32 um | 0.133 | 0.147 | 0.373 | 0.484 |
+| 1 | 2 x 0.91 um | 5 x 0.91 um | 3 x 1.32 um | 0.109 | 0.171 | 0.395 | 0.458 |
+| 2 | 2 x 0.90 um | 5 x 0.89 um | 3 x 1.32 um | 0.096 | 0.185 | 0.408 | 0.443 |
+| 3 | 2 x 0.89 um | 5 x 0.89 um | 3 x 1.28 um | 0.087 | 0.196 | 0.416 | 0.432 |
+| Drawn | 2 x 0.89 um (61.6 ohm) | 5 x 0.89 um (24.6 ohm) | 3 x 1.32 um | 0.089 | 0.192 | 0.414 | 0.435 |
+
+Trial 2 ran at all eight corners (ss_cold 0.102, ff_hot 0.175, ff_hot_1v62 0.313 and ff_cold_1v98 0.351 dB). A body 0.01 um shorter lowers the 6 dB step by about 0.010 dB and the 3 dB step by about 0.007 dB at every corner, and shifting the steps of trial 2 by fixed amounts in its Touchstone files shows that the two bounding crossings meet at about 0.425 dB, where ss_hot passes 0.2 dB. The spread between them comes from the series switches' Ron, as section 3 says. The arms moved the 6 dB step by 0.006 dB for 1.3 ohm (trial 3) and changed the match by under 0.01 dB, so they were left at 3 x 1.32 um. The drawn bridges keep every locked corner at 0.2 dB or less and every crossing at 0.435 dB or less, within 0.001 dB of what the shifted steps of trial 2 predicted (`make crossings` on commit ab0f2ff, extracted cells, given in full in the note on the crossing corners).

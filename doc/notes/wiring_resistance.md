@@ -36,3 +36,44 @@ RWB and RWS are drawn as metal-4 straps with the rm4 marker, so the extraction a
 The arms' share, about 0.32 ohm a cell, was added to the netlists as 1.28 um more of each arm strap (0.16 ohm at tt) in scratch copies of the merged netlists of commit 980feaa, and the sparam deck was run through a scratch configuration. The RMS attenuation error read 0.118 dB at tt, 0.418 dB at ss_hot_rclow and 0.466 dB at ff_cold_rchigh, against 0.089, 0.439 and 0.445 dB without it, so the row holds with the estimate counted. The head straps of the groups move a resistor by less than its corner spread and were not simulated.
 
 Magic puts the capacitance of each rm1 and rm4 strap body on a node of its own, tied off by a 1e15 ohm resistor, so that capacitance (up to 2.8 fF a switched-T arm to ground, and 2.3 fF between the two arms of cell_1p5db) is not simulated either. At 3.1 GHz its reactance is above 18 kohm.
+
+## 4. Landings of the bridged-T step resistors
+
+### 4.1 Failure
+
+In the first drawing each landing of RA1, RA2 and RB in cell_6db was a 1.6 um box stacked from metal 1 to metal 5, which Magic writes with 16 via1, 9 via2, 9 via3 and one via4 cut (about 1.4 ohm at the values a cut given below), and the change of the in port from metal 4 to metal 5 held two via4 cuts. None of it was in a netlist. Added to copies of the merged netlists it raised the RMS attenuation error from 0.089 to 0.169 dB at tt and from 0.445 to 0.526 dB at ff_cold_rchigh, and the input route of cell_3db back to its port added about 0.9 ohm more (design review, R14).
+
+### 4.2 Fix
+
+Every landing of a step resistor now covers its whole head strap, and each port change fills the in stub or the collector of M2 (six via4 cuts). RB of cell_6db is too short for metal 5 on both rows of heads (met5.2), so its in heads stop at metal 4 and are fed through the top plate of CS. In cell_3db the in heads of RA1 and RB pass under the metal-4 out line, so their metal 4 and the via3 and via4 cuts sit above and below the line, with metal 1 to 3 and metal 5 over the whole strap. The metal between the heads and their node is drawn as kit metal resistors with their markers, in the schematic and the layout, and LVS holds their W and L. Their values at 27 C are given in the following table.
+
+| Cell | Resistor | Device | W x L (um) | Value (ohm) | Between |
+|---|---|---|---|---|---|
+| cell_6db | RWI | res_generic_m5 | 12.335 x 17.8 | 0.040 | in and the in heads of RA1 and RB, over RWB and M1 |
+| cell_6db | RWO | res_generic_m5 | 15 x 6.6 | 0.012 | the out heads of RB and RA2 and the out line, over M2 |
+| cell_3db | RWI | res_generic_m5 | 8.5 x 24.445 | 0.080 | in and the in heads of RA1 and RB, back over M1 |
+| cell_3db | RWA | res_generic_m4 | 2.8 x 3.88 | 0.064 | the a heads of RS and CPH, and the collector of M2 |
+
+The layout scripts print the cuts of every via level of every landing, counted with `cif see` on the CIF that goes into the GDS, so a via drawn too small for a cut counts zero. tests/landings.test reads these lines from build/layout and fails where a landing that reaches metal 5 has fewer than four via4 cuts, a landing that stops at metal 4 covers part of its strap, any via level of a landing has fewer than four cuts or a port change fewer than six via4 cuts, and where a log is missing or a line does not parse. The scripts also run Magic's DRC on the whole cell at the end and print its count, which is zero for both cells.
+
+### 4.3 Via resistance
+
+The cuts cannot be drawn as marker resistors, so they are estimated from the counts that `make layout` printed on commit ab0f2ff, at the resistances a cut of the extract section of Magic's sky130A technology file (via1 4.5 ohm, via2 3.41 ohm, via3 3.41 ohm, via4 0.38 ohm). The estimates below treat the cuts of a level as parallel.
+
+| Cell | Landing | via1 / via2 / via3 / via4 | Estimate (ohm) |
+|---|---|---|---|
+| cell_6db | RA1 in, RA2 out, RS a | 216 / 132 / 129 / 11 | 0.108 each |
+| cell_6db | RB in (metal 4) | 140 / 84 / 84 | 0.113 |
+| cell_6db | RB out | 140 / 84 / 84 / 7 | 0.168 |
+| cell_6db | RS t (CPH only) | 216 / 132 / 129 | 0.073 |
+| cell_6db | in and out port changes | 6 via4 | 0.063 each |
+| cell_3db | RA1 in | 216 / 132 / 48 / 4 | 0.213 |
+| cell_3db | RB in | 372 / 225 / 141 / 11 | 0.086 |
+| cell_3db | RA2 out (metal 4) | 216 / 132 / 120 | 0.075 |
+| cell_3db | RB out (metal 4) | 372 / 225 / 225 | 0.042 |
+| cell_3db | RS a, RS t (CPH only) | 140 / 84 / 84 | 0.113 each |
+| cell_3db | in port change | 6 via4 | 0.063 |
+
+The in heads of RA1 and RB in cell_3db share metal 1 to 3 and metal 5, so RA1's current also takes RB's cuts and the pair sees less than the sum. The metal that is in no marker is smaller still: the metal 4 of cell_6db from the plate over the top plate of CS to the in heads of RB (about 0.05 ohm), the metal 1 to 3 of the in heads of cell_3db under the out line (about 0.03 ohm an arm), and the spread along each head strap, which the stack covers on four layers in parallel.
+
+The estimates were folded into scratch copies of the merged netlists of commit ab0f2ff as longer bodies of the res_high_po_5p73 segments (56.5 ohm an um at 27 C), with the cuts of each port change counted in series with every resistor behind it, and the sparam deck was run through a scratch configuration. The RMS attenuation error read 0.101 dB at tt, 0.178 dB at ss_hot, 0.403 dB at ss_hot_rclow and 0.449 dB at ff_cold_rchigh, against the figures of section 2 of the note on the crossing corners without them. The rows hold with the estimates counted.
