@@ -104,6 +104,13 @@ stress: netlists cosim merged
 	    cat build/signoff/crustep.sim.stress/spec/stress/$$corner/post.log; \
 	done
 
+# Partial resistance extraction of the drawn cells with Magic's extresist,
+# outside CI. The metal resistor bodies are left out, so the figures are
+# those of the metal that no netlist carries.
+.PHONY: partial-rc
+partial-rc: layout
+	tclsh scripts/partial_rc.tcl build/layout build/partial_rc cell_6db cell_3db cell_1p5db cell_0p75db
+
 # Shortest bench of each block at the crossing corners, outside CI. Each
 # run takes every corner of benches/crossings.toml, the locked ones too, and
 # its figures are kept in build/crossings. A missed row does not stop the
