@@ -77,3 +77,62 @@ The cuts cannot be drawn as marker resistors, so they are estimated from the cou
 The in heads of RA1 and RB in cell_3db share metal 1 to 3 and metal 5, so RA1's current also takes RB's cuts and the pair sees less than the sum. The metal that is in no marker is smaller still: the metal 4 of cell_6db from the plate over the top plate of CS to the in heads of RB (about 0.05 ohm), the metal 1 to 3 of the in heads of cell_3db under the out line (about 0.03 ohm an arm), and the spread along each head strap, which the stack covers on four layers in parallel.
 
 The estimates were folded into scratch copies of the merged netlists of commit ab0f2ff as longer bodies of the res_high_po_5p73 segments (56.5 ohm an um at 27 C), with the cuts of each port change counted in series with every resistor behind it, and the sparam deck was run through a scratch configuration. The RMS attenuation error read 0.101 dB at tt, 0.178 dB at ss_hot, 0.403 dB at ss_hot_rclow and 0.449 dB at ff_cold_rchigh, against the figures of section 2 of the note on the crossing corners without them. The rows hold with the estimates counted.
+
+## 5. Partial resistance extraction
+
+### 5.1 Recipe
+
+`make partial-rc` runs scripts/partial_rc.tcl on the four drawn cells. It copies each cell's layout from build/layout with every metal resistor body (rmetal1, rm4, rm5) erased, puts a probe label on the metal just outside each end of every body and on the metal 1 over each poly contact head of every res_high_po segment, and keeps the port labels. Magic 8.3.629 then flattens the cell and runs `extract all`, `extresist simplify off` and `extresist all`. Because the bodies are gone, the network holds exactly the metal that no netlist carries, and every probe is a node of it. The resistance between two nodes is read from the .res.ext file by a Tcl nodal solve: every other node is eliminated, and 1 A is driven into one node with the other held at 0 V. No ngspice run is involved. Magic takes under a second a cell, and the script fails when Magic stops, writes no network, or writes one without a resistor.
+
+### 5.2 What stops extresist
+
+Magic's extresist stops with signal 11 on two things, both seen in backtraces under gdb.
+
+1. A kit metal resistor. Its `device devres` line in the .ext file has no substrate field, so extresist reads the body node as the substrate and the body's length field ("0") as the gate node, finds no such node, and dereferences a null node while reading the devices. Every drawn cell holds at least two of these (RWB and RWS, and the arms or RWI, RWO and RWA).
+2. Two port labels on one net. With the bodies painted as plain metal instead, the in and out ports of a switched-T cell are one net through its arms, the second port's node gets no position, and extresist stops while copying that net.
+
+One port a net is handled. The trials on cell_0p75db, each in its own folder, are listed in the following table.
+
+| Layout given to extresist | Result |
+|---|---|
+| Whole cell, hierarchical, as drawn | Signal 11 reading the first devres line |
+| Whole cell, flat, as drawn | Signal 11 |
+| Flat, bodies kept, port labels removed | Signal 11 reading the first devres line |
+| Flat, bodies painted as plain metal, ports kept | Signal 11 on the second port of the in-out net |
+| Flat, bodies painted as plain metal, ports removed | Finished, 402 resistors, with in, out and tee as one net |
+| Flat, bodies erased, ports kept | Finished, 395 resistors |
+
+A clip of the upper half with only the metal-4 markers (GDS 71/13) taken out still holds the metal-1 arm resistors, and one with 68/13 also taken out shorts in to out through the arms, which accounts for both stops on the clipped trials. With the bodies erased and ports kept, all four cells finish whole: cell_6db with 1233 resistors, cell_3db 906, cell_1p5db 565 and cell_0p75db 408 (`make partial-rc` on commit 3afa96e).
+
+### 5.3 Figures
+
+The following table sets the extracted figures of `make partial-rc` on commit 3afa96e, from the extracted layouts, against the estimates of sections 3 and 4.3. A head figure runs from the metal 1 over a segment's poly contacts to the nearest marker end or port, and is given for the nearest and the farthest segment of the group.
+
+| Cell | Metal | Estimate (ohm) | extresist (ohm) |
+|---|---|---|---|
+| cell_0p75db | Turn of the arms through the T-node bar | 0.18 | 0, both arm ends fall on one node |
+| cell_0p75db | R1a landing, arm end to the end of RWB | 0.07 | 0.347 |
+| cell_0p75db | R1a landing, arm end to the in port | 0.07 | 0.372 |
+| cell_0p75db | R1b landing, arm end to the out port | 0.07 | 0.343 |
+| cell_0p75db | T node to the T head of R2 | not estimated | 0.719 |
+| cell_1p5db | Turn of the arms through the T-node bar | 0.18 | 0, both arm ends fall on one node |
+| cell_1p5db | R1a landing, arm end to the end of RWB | 0.07 | 0.351 |
+| cell_1p5db | R1b landing, arm end to the out port | 0.07 | 0.374 |
+| cell_1p5db | T node to the T head of R2 | not estimated | 0.769 |
+| cell_6db | RA1 in heads to RWI | 0.108 | 0.250 to 0.630 |
+| cell_6db | RB in heads to RWI | 0.113 | 0.435 to 0.523 |
+| cell_6db | RA2 out heads to RWO | 0.108 | 0.407 to 0.787 |
+| cell_6db | RB out heads to RWO | 0.168 | 0.519 to 0.606 |
+| cell_6db | in port to RWI (port change) | 0.063 | 0.166 |
+| cell_3db | RA1 in heads to RWI | 0.213 | 0.167 to 0.332 |
+| cell_3db | RB in heads to RWI | 0.086 | 0.149 to 0.606 |
+| cell_3db | RA2 out heads to the out port | 0.075 | 0.216 to 0.595 |
+| cell_3db | RB out heads to the out port | 0.042 | 0.094 to 0.853 |
+| cell_3db | RS a heads to RWA | 0.113 | 0.423 to 0.510 |
+| cell_3db | in port to RWI (port change) | 0.063 | 0.197 |
+
+Section 3 puts the metal-1 strap joining the heads of a group at 0.4 to 0.8 ohm from the farthest segment to its landing, which is the size of the farthest-head figures above (0.33 to 0.85 ohm). The nets of the internal nodes of the bridged-T cells (a, t and m in cell_6db) carry no marker end or port, so they have no figure.
+
+### 5.4 Limits of extresist
+
+extresist models every tile as a one-dimensional resistor along one axis and places one node at the centre of every contact area. Both arm ends meet the top edge of the T-node bar, so it merges them into one node and gives the turn no resistance, and the 2-D solve of section 3 stands for it. The same merge drops one row of heads of RA2 in cell_6db and of RA1 in cell_3db, which the script names. At a landing the current from an arm's end must cross half of the 10 um tall via stack in metal 1 (two squares, 0.25 ohm) before it reaches the node of the cuts, so extresist gives 0.35 ohm where the cuts alone give 0.07 ohm. The real current climbs the nearest cuts first, so the extracted figures of the landings are upper bounds and the cut estimates of section 4.3 are lower bounds. The upper bounds were not simulated. At the switched-T landings they exceed the share counted in section 3 by about 0.28 ohm an arm.
