@@ -22,5 +22,6 @@ Some files are output of the project's own tools, kept as they were printed. The
 | sta_slow.txt, sta_fast.txt | flow/sta.tcl | Figures of the final timing at one corner |
 | route_clean.json, route_clean.rpt | the OpenROAD flow of flow/run.tcl | The detailed router's metrics and its empty DRC report |
 | route_one.rpt | the OpenROAD flow of flow/run.tcl | The detailed router's DRC report after its first iteration |
+| landings_6db.txt | layout/cell_6db.tcl (Magic log excerpt) | The landing and port lines of the bridged-T cell, every count above its minimum |
 
-The remaining `.s2p`, `wrdata_*.txt`, `logic_*`, `route_*`, `sta_*` and `model_parameters_garbled.spice` files, and the extracted-netlist excerpts `fingers*.spice` of the finger merge, are written by hand. Each holds either known values (a Touchstone file in one format, or a report with known figures) or a single fault that the readers must reject. A wrdata table has no comment syntax, so the hand-written tables carry no banner.
+The remaining `.s2p`, `wrdata_*.txt`, `logic_*`, `route_*`, `sta_*` and `model_parameters_garbled.spice` files, the extracted-netlist excerpts `fingers*.spice` of the finger merge, the idle bench's run logs `idle_*.txt`, the landing lines `landings_garbled.txt` and `landings_single_cut.txt` (edited from the Magic log), and the resistor networks and layout excerpt `partial_rc_*.txt` of the partial resistance extraction are written by hand. Each holds either known values (a Touchstone file in one format, or a report with known figures) or a single fault that the readers must reject. A wrdata table has no comment syntax, so the hand-written tables carry no banner.
