@@ -130,7 +130,7 @@ The third review read the netlists and the sixteen Touchstone files of the first
    * - R5
      - Magic extracts one device a finger. The settling bench at tt took 1018 s with three cells drawn, against 91 s on the schematic.
      - High
-     - signoff simulates the project's own extraction of each cell with the fingers of every switch merged (make merged, scripts/merge_fingers.tcl), which keeps every capacitor of Magic's netlist.
+     - signoff simulates the project's own extraction of each cell with the fingers of every switch merged (make merged, scripts/merge_fingers.tcl), which keeps every capacitor of Magic's netlist except the island junctions of R15.
      - The bench times on the extracted cells and the whole run's time in the README. tests/fingers.test.
    * - R6
      - A model fitted to the flat core would only check its own fit.
@@ -148,10 +148,10 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - make compression carries the stepped carrier past +18 dBm in 1 dB steps at tt and ff_hot, in states 0000 and 1111, and stops where the peak drain-source voltage of any switch, or the gate voltage of an off switch, passes 1.8 V. No state moved 1 dB below that power, so P1dB is given as above 21.0 dBm (0000) and above 24.7 dBm (1111) at tt, and above 21.3 and 25.7 dBm at ff_hot, limited by the rating. The off switches' junctions start to conduct from +14.1 dBm (ff_hot, 0000).
      - make compression on commit 980feaa, extracted cells. doc/notes/compression.md and the datasheet's compression section.
    * - R9
-     - Magic extracts both island junctions as linear capacitance, which the plan said it did not, so the extracted cells count them twice beside the diodes of crustep_rf.
+     - Magic extracts both island junctions as linear capacitance, which the plan said it did not, so the extracted cells counted them twice beside the diodes of crustep_rf.
      - Medium
-     - Kept, because the figures can only be pessimistic. Removing the duplicate moved the first cascade's S11 by 0.6 dB.
-     - doc/notes/island_capacitance.md.
+     - First kept as a pessimism. R15 showed that it is not one for the main row, and the merge now drops exactly those capacitors, so the kit's diodes are the junctions' only model.
+     - R15. doc/notes/island_capacitance.md.
    * - R10
      - With the drawn cells, the 6 dB shunt state settled on a false operating point at ff_hot (line at -0.65 V) when the states ran in a different order.
      - Medium

@@ -241,9 +241,6 @@ foreach port $ports {
 # ---------------------------------------------------------------------------
 
 drc on
-drc check
-drc catchup
-select top cell
-puts "$cell drc [drc list count total]"
+island::drc_report
 island::finish $cell
 quit -noprompt

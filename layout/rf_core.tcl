@@ -350,10 +350,7 @@ foreach entry $nodes {
 
 # DRC left on, so an undersized via shows in the log
 drc on
-drc check
-drc catchup
-select top cell
-puts "$cell drc [drc list count total]"
+island::drc_report
 
 set resistor [instance list celldef RB_rfin]
 cellname filepath $cell $library
