@@ -19,10 +19,10 @@ set shunt_rows   2
 set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
 set ra_l         1.32
 set rb_nx        2
-set rb_l         0.89
+set rb_l         0.83
 set rs_nx        3
 set rs_l         0.74
-set cph_side     7.44
+set cph_side     13.31
 set cs_side      6.37
 set ct_side      3.18
 set rmid1_l      1.33    ;# res_xhigh_po_0p35 from here on
@@ -169,12 +169,17 @@ island::net t metal1 $x_gap [expr {$ra_bot + 1.0}]
 # ---------------------------------------------------------------------------
 # CPH is mirrored so that its bottom-plate strap faces M3 and its top
 # plate faces the tee. It keeps 1.34 um from the metal 3 of the in heads
-# of RA1 (capm.11).
-set cph [island::mim CPH $cph_side [expr {$x_m1 + $series_w - $cph_side - 2.16}] $cph_bot]
-set cph [island::mirror CPH]
-lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
+# of RA1 and of the landing on top of RS (capm.11), so it reaches left of
+# M1 when it is taller than the gap above that landing.
 set rs_t [island::landing [dict get $rs top]]
 lassign $rs_t rtx1 rty1 rtx2 rty2
+set cph_x [expr {$x_m1 + $series_w - $cph_side - 2.16}]
+if {$cph_bot < $rty2 + 1.5} {
+    set cph_x [expr {min($cph_x, $rtx1 - 1.5 - $cph_side - 1.86)}]
+}
+set cph [island::mim CPH $cph_side $cph_x $cph_bot]
+set cph [island::mirror CPH]
+lassign $cph cph_x1 cph_y1 cph_x2 cph_y2
 island::stack {*}$rs_t 1 4
 island::rect m4 [expr {$cph_x2 - 2.0}] $rty1 [expr {$cph_x2 - 0.4}] [expr {$cph_y1 + 1.2}]
 island::rect m4 [expr {min($rtx1, $cph_x2 - 2.0)}] $rty1 $rtx2 $rty2

@@ -104,9 +104,10 @@ set arm_b   [list [expr {$t_x + $arm_gap / 2.0}] [expr {$t_x + $arm_gap / 2.0 + 
 set arm_bot [expr {-$line - $r1_l}]
 set tee_bot [expr {$arm_bot - $tee_high}]
 
-# Cph under the T node, R2 under Cph, then M2 and M3 right-aligned
+# Cph under the T node, R2 under Cph, then M2 and M3 right-aligned. Cph
+# grows downwards (cph_l) once it is as wide as the gap beside the drop.
 set cph_wide [expr {$cph_w + 1.86}]
-set cph_tall [expr {$cph_w + 0.4}]
+set cph_tall [expr {$cph_l + 0.4}]
 set cph_top  [expr {$tee_bot - 1.4}]
 set cph_y    [expr {$cph_top - $cph_tall / 2.0}]
 set drop     [list [expr {[lindex $arm_a 1] - 2.0}] [lindex $arm_a 1]]    ;# Cph clear of M2's arm lane
@@ -220,7 +221,7 @@ island::pin se metal2 [expr {$g1_x - 0.3}] [expr {$top - 0.5}] [expr {$g1_x + 0.
 # Shunt arm: Cph and R2 from the T node
 # ---------------------------------------------------------------------------
 
-switched_t::put Cph sky130_fd_pr__cap_mim_m3_1 0 $cph_x $cph_y w $cph_w l $cph_w
+switched_t::put Cph sky130_fd_pr__cap_mim_m3_1 0 $cph_x $cph_y w $cph_w l $cph_l
 set cph_x1 [expr {$cph_x - $cph_wide / 2.0}]
 set cph_x2 [expr {$cph_x + $cph_wide / 2.0}]
 

@@ -67,7 +67,7 @@ T {M1: 42 x 5 um. Ron of 3.7 ohm across
 reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_5p73.sym} -300 -160 0 0 {name=R2
-L=2.12
+L=2.40
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -76,17 +76,18 @@ C {lab_pin.sym} -300 -210 0 0 {name=l11 sig_type=std_logic lab=tee}
 N -300 -130 -300 -110 {lab=arm}
 C {lab_pin.sym} -300 -110 0 0 {name=l12 sig_type=std_logic lab=arm}
 C {lab_pin.sym} -320 -160 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {R2: 192.8 ohm, one segment whose model
+T {R2: 208.9 ohm, one segment whose model
 carries its heads. With about 20 ohm of
 stack Ron it sets the step.} -320 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=4.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=10.02 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}
 N -60 -130 -60 -110 {lab=arm}
 C {lab_pin.sym} -60 -110 0 1 {name=l14 sig_type=std_logic lab=arm}
-T {Cph: 34 fF. Gives the attenuation
+T {Cph: 83 fF. Gives the attenuation
 state the lag that the off stack
-gives the reference state.} -80 -85 0 0 0.2 0.2 {}
+gives the reference state, and a little
+more to offset the larger cells' lead.} -80 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=M2
 L=0.15
 W=85
