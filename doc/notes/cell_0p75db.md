@@ -67,3 +67,7 @@ Each switch is taken as one row of 5 um fingers in a p-well of (5 + 1.5) um by (
 ## 5. Drawn cell
 
 The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_0p75db.tcl prints and spice/crustep_rf.spice carries.
+
+## 6. Phase capacitor
+
+Cph was enlarged to 3.21 by 8.02 um (54 fF), more than the lead of code 0001 alone needs, so that it offsets part of the lead of the bridged-T bits, and R2 was lengthened to 5.28 um (372.3 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, as in cell_1p5db, and grows downwards. The cell measures 23.80 by 120.45 um.

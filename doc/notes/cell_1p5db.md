@@ -74,3 +74,7 @@ Each switch is taken as one row of 5 um fingers in a p-well of (5 + 1.5) um by (
 ## 6. Drawn cell
 
 The sizes and island figures above are those of the first cut on the schematic. The drawn cell has every switch at 0.6 times that width, the MIMs scaled with them and the step resistors centred again on the extracted cascade, for the reasons given in the note on the reference-state match. The schematic's comments carry the present values, and the island areas and perimeters are the drawn ones that layout/cell_1p5db.tcl prints and spice/crustep_rf.spice carries.
+
+## 7. Phase capacitor
+
+Cph was enlarged to 4.01 by 10.02 um (84 fF), more than the lead of code 0010 alone needs, so that it offsets part of the lead of the bridged-T bits, and R2 was lengthened to 2.40 um (208.9 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, because a wider plate reaches the arm lane of M2, and grows downwards. The cell measures 25.72 by 138.41 um.

@@ -58,3 +58,7 @@ Every landing of a step resistor covers its whole head strap. The out heads of R
 | In port change | 5 | | | | 6 |
 
 The middle of the in route is drawn as res_generic_m5 with the rm5 marker, RWI (8.5 by 24.445 um, 0.080 ohm at 27 C), and the metal-4 strip from the bottom heads of RS down to the collector of M2 as res_generic_m4 with the rm4 marker, RWA (2.8 by 3.88 um, 0.064 ohm). The cuts are estimated in section 4 of the note on wiring resistance. RB was centred again at five segments of 0.89 um (24.6 ohm at 27 C) on the extracted cascade (note on centring, section 4). The shorter bridge narrows the cell to 42.88 by 70.34 um in build/layout/cell_3db.gds (42.93 um wide before).
+
+## 6. Phase capacitor
+
+CPH was enlarged to 9.32 um square (177 fF) to remove most of the lead of code 0100 over the 0000 reference, and RB was shortened to five segments of 0.78 um (23.4 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). RWA becomes 2.69 by 6.61 um (0.11 ohm), the landings keep their cut counts, and the cell measures 42.77 by 73.07 um.

@@ -62,3 +62,7 @@ Every landing of a step resistor covers its whole head strap. The in heads of RA
 | In and out port changes | 5 | | | | 6 |
 
 The metal-5 plates between the heads and the line are drawn as res_generic_m5 with the rm5 marker, RWI (12.335 by 17.8 um, 0.040 ohm at 27 C) from in to the in heads over RWB and M1, and RWO (15 by 6.6 um, 0.012 ohm) from the out heads to the line over M2. The cuts are estimated in section 4 of the note on wiring resistance. RB was centred again at two segments of 0.89 um (61.6 ohm at 27 C) on the extracted cascade (note on centring, section 4). The cell measures 52.14 by 83.93 um in build/layout/cell_6db.gds, unchanged by the new landings.
+
+## 7. Phase capacitor
+
+CPH was enlarged to 13.31 um square (358 fF) to remove most of the lead of code 1000 over the 0000 reference, and RB was shortened to two segments of 0.83 um (59.9 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). At its new height CPH would cover the top landing of RS, so it moves left of M1 far enough to keep 1.5 um from that landing (capm.11). RWI narrows to 12.275 um with the shorter bridge, the landings keep their cut counts, and the cell stays 52.14 by 83.92 um.

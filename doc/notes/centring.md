@@ -58,3 +58,28 @@ The bridges were shortened in scratch copies of both the merged and the schemati
 | Drawn | 2 x 0.89 um (61.6 ohm) | 5 x 0.89 um (24.6 ohm) | 3 x 1.32 um | 0.089 | 0.192 | 0.414 | 0.435 |
 
 Trial 2 ran at all eight corners (ss_cold 0.102, ff_hot 0.175, ff_hot_1v62 0.313 and ff_cold_1v98 0.351 dB). A body 0.01 um shorter lowers the 6 dB step by about 0.010 dB and the 3 dB step by about 0.007 dB at every corner, and shifting the steps of trial 2 by fixed amounts in its Touchstone files shows that the two bounding crossings meet at about 0.425 dB, where ss_hot passes 0.2 dB. The spread between them comes from the series switches' Ron, as section 3 says. The arms moved the 6 dB step by 0.006 dB for 1.3 ohm (trial 3) and changed the match by under 0.01 dB, so they were left at 3 x 1.32 um. The drawn bridges keep every locked corner at 0.2 dB or less and every crossing at 0.435 dB or less, within 0.001 dB of what the shifted steps of trial 2 predicted (`make crossings` on commit ab0f2ff, extracted cells, given in full in the note on the crossing corners).
+
+## 5. Phase capacitors enlarged
+
+On the extracted cells of commit bc42053 every attenuation state led state 0000, and the RMS phase variation was 4.46 deg at ff_hot and 5.27 deg at ss_hot_rclow, against an aim of 3 deg. At 3.5 GHz and tt the single bits led by 0.75, 1.04, 1.45 and 3.54 deg (codes 0001, 0010, 0100 and 1000). Because the phase variation is taken against state 0000, the sum of the four leads (code 1111, 6.4 deg) weighs most. The lead is removed by a larger CPH in each cell, and the small cells were given more than their own lead needs, so that they offset part of the lead of the bridged-T bits. The CPH of a bridged-T cell lies across RS and moves the 6 dB bit by about 1 deg per 114 fF.
+
+A larger CPH adds loss to the attenuation state, flat over the band, and this was taken out by a shorter bridge in the bridged-T cells and a longer R2 in the switched-T cells. CPH tracks the capacitor corner, which the crossings tie to the resistor corner, so the step spread between ss_hot_rclow and ff_cold_rchigh grows with it. That spread sets the worst crossing.
+
+The trials were made on scratch copies of the merged and schematic netlists of commit bc42053 (signoff refuses an extraction whose sizes differ from the schematic's), with the MIM areas and resistor lengths scaled, and the sparam deck run at all eight corners through benches/crossings.toml. The centred column shifts each bit's attenuation by a constant in the Touchstone files, holding every locked corner at 0.2 dB or less, and gives the least worst crossing that centring alone can reach. The trials are given in the following table, with CPH areas as factors on those of bc42053 in the order cell_6db, cell_3db, cell_1p5db, cell_0p75db, and the worst figure of the locked corners and of the crossings.
+
+| Trial | CPH area | Step resistors | Phase, locked (deg) | Phase, crossings (deg) | RMS error, locked (dB) | RMS error, crossings (dB) | Centred, crossings (dB) | S11, locked (dB) |
+|---|---|---|---|---|---|---|---|---|
+| bc42053 | 1, 1, 1, 1 | as drawn | 4.46 | 5.27 | 0.192 | 0.435 | 0.425 | -11.42 |
+| 1 | 4.5, 2, 2.5, 2.5 | as drawn | 1.52 | 2.87 | 0.315 | 0.719 | | -11.38 |
+| 2 | 3, 2.5, 3, 3 | as drawn | 1.65 | 2.80 | 0.257 | 0.656 | 0.493 | -11.36 |
+| 3 | 2.5, 1.7, 3.5, 3.5 | as drawn | 1.98 | 2.83 | 0.190 | 0.577 | 0.450 | -11.35 |
+| 4 | 3, 2, 3.5, 3.5 | as drawn | 1.60 | 2.74 | 0.230 | 0.634 | 0.480 | -11.35 |
+| 5 | 2.2, 1.6, 4, 4 | as drawn | 2.06 | 2.87 | 0.192 | 0.572 | 0.442 | -11.27 |
+| 6 | 2.7, 1.7, 3.5, 3.5 | as drawn | 1.87 | 2.72 | 0.194 | 0.591 | 0.458 | -11.35 |
+| 7 | as 6 | RB 0.966 and 0.921, R2 1.217 and 1.210 | 1.77 | 2.58 | 0.189 | 0.466 | 0.455 | -11.19 |
+| 8 | 3.2, 2, 2.5, 2.5 | RB 0.933 and 0.876, R2 1.13 and 1.13 | 1.73 | 2.62 | 0.190 | 0.476 | 0.465 | -11.40 |
+| Drawn | as 8 | as 8 | 1.72 | 2.60 | 0.193 | 0.478 | 0.471 | -11.32 |
+
+The resistor factors scale the body lengths of RB (cell_6db, cell_3db) and R2 (cell_1p5db, cell_0p75db). Trial 7 reached the phase aim with the most room, but the longer R2 behind a 3.5 times Cph made the switched-T states the worst S11 (codes 0001 to 0011 at -11.19 dB, ss_hot), so trial 8 went back to 2.5 times on the small cells and put more on the large ones. Trial 8 was drawn (commit 5ec4ab1): CPH of cell_6db 13.31 um square (358 fF), of cell_3db 9.32 um square (177 fF), Cph of cell_1p5db 4.01 by 10.02 um (84 fF) and of cell_0p75db 3.21 by 8.02 um (54 fF), RB of 2 x 0.83 um (59.9 ohm) and 5 x 0.78 um (23.4 ohm), and R2 of 2.40 um (208.9 ohm) and 5.28 um (372.3 ohm). The drawn cells gave the trial's figures within 0.01 dB of error and 0.02 deg, and S11 0.08 dB worse from the larger plates.
+
+The drawn design meets the phase aim at every corner with 0.4 deg to spare and holds every locked corner at 0.2 dB or less, but its worst crossing rose from 0.435 to 0.478 dB, 0.022 dB inside the specification's 0.5 dB. Trials 3 and 5 show the trade: with less CPH on the bridged-T cells the worst crossing comes down to about 0.44 dB while the worst phase rises to 2.85 deg. The crossing aim of 0.4 dB is out of reach of centring in every trial, as it was before (section 4).

@@ -56,3 +56,38 @@ The aim of -13 dB on the schematic before drawing was not used as the gate, beca
 Further room would need narrower switches again (each further step costs step accuracy over the corners, since the Ron spread grows as the switches shrink), shorter resistor heads, or compensating series inductance between the cells, which changes the architecture.
 
 After the step resistors were redrawn as PDK devices that carry their heads (doc/notes/poly_heads.md), the worst extracted match is S11 of -10.75 dB at ss_hot, and S22 of -11.00 dB at ss_cold (`signoff run signoff/crustep.toml` on commit 980feaa).
+
+## 5. Present design
+
+The design aims for the match are -13 dB for S11 and S22 at every locked corner and crossing, 3 dB inside the specification's -10 dB. On the extracted cells the worst reflection is state 0000 at 3.5 GHz at every corner, worst at ss_hot, where the input looks like 39.5 - j22.3 ohm on commit bc42053: about 0.5 pF of shunt capacitance along the cascade, pads included, and the series Ron of the four on switches, about 1.5 times its typical value at ss_hot. The pads and lines are planning values outside the core and were left alone.
+
+The attempts are given in the following table. The first four were scratch copies of the merged netlists before the bridged-T landings were redrawn, the others scratch copies of the drawn cells of commit 5ec4ab1 (island areas scaled in spice/crustep_rf.spice, and the switch widths with their junctions scaled in both the merged and the schematic netlists), each through the sparam deck.
+
+| Attempt | Worst S11, ss_hot (dB) | Other figures |
+|---|---|---|
+| Before, commit bc42053 | -11.42 | tt -12.07, ff_hot -12.73 |
+| Every shunt stack 0.7 times as wide | -11.62 | tt -12.37 |
+| Every series switch and its island 0.7 times | -11.62 | ff_hot -13.06, RMS error 0.242 dB at ss_hot |
+| Every series switch and its island 0.5 times | -11.44 | RMS error 0.507 dB at ss_hot |
+| Series 0.85 and shunt 0.7 times, with islands, CPH twice | -11.79 | tt -12.62, ff_hot -13.27 |
+| Series islands 0.8 times the drawn area, 5ec4ab1 | -11.55 | S22 -11.85 |
+| Series islands 0.6 times the drawn area, 5ec4ab1 | -11.81 | S22 -12.10 |
+| Series islands removed, 5ec4ab1 | -13.06 | S22 -13.29, a bound and not a design |
+| Series stack of cell_6db 1.3 times, with islands, 5ec4ab1 sizes | -11.04 | crossing error 0.444 dB after centring |
+
+Narrower switches trade Ron for capacitance almost one for one at ss_hot, where Ron is highest, so the width alone moves S11 by under 0.2 dB while the step spread grows. The series islands are the largest single load, but an island outline 0.8 times the drawn area, more than a redraw of the enclosures is likely to save, gives back only 0.23 dB, so the islands were not redrawn, and even with no series island at all ss_hot only reaches -13.06 dB. The rest is the off shunt stacks, the RF-node metal and the pads, all capacitive, and the cascade is too short electrically for their reflections to cancel. Reaching -13 dB at ss_hot would take series inductance between the cells or in the pads, which changes the architecture.
+
+The larger phase capacitors of the note on centring (section 5) cost 0.08 dB of S11 at ss_hot through their larger bottom plates. The worst figures of the drawn design (`signoff sim signoff/crustep.toml sparam --samples 0` and `signoff sim benches/crossings.toml sparam --samples 0` on commit 5ec4ab1, extracted cells) are given in the following table.
+
+| Corner | Worst S11 (dB) | Worst S22 (dB) |
+|---|---|---|
+| tt | -11.99 | -12.19 |
+| ss_cold | -11.48 | -11.65 |
+| ss_hot | -11.32 | -11.62 |
+| ff_hot | -12.65 | -12.80 |
+| ff_hot_1v62 | -12.56 | -12.68 |
+| ff_cold_1v98 | -12.69 | -12.80 |
+| ss_hot_rclow | -11.69 | -11.82 |
+| ff_cold_rchigh | -12.23 | -12.53 |
+
+The aim of -13 dB is missed at every corner after the attempts above. The best figure is -11.42 dB for S11 and -11.72 dB for S22 at ss_hot on commit bc42053, before the phase capacitors were enlarged, and -11.32 and -11.62 dB on the present design. The specification's -10 dB holds at every corner with 1.32 dB to spare.
