@@ -8,8 +8,8 @@
 # ---------------------------------------------------------------------------
 
 set cell     cell_1p5db
-set r1_w     1.0      ;# metal-1 arm straps, no narrower for the RF current
-set r1_l     36.20
+set r1_w     1.0      ;# metal-4 arm straps, no narrower for the RF current
+set r1_l     97.75
 set r2_w     5.73     ;# one res_high_po_5p73 segment
 set r2_l     2.40
 set cph_w    4.01

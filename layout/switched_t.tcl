@@ -68,7 +68,7 @@ units microns
 # ---------------------------------------------------------------------------
 # The series switch M1 stands above the RF line, its drain collector over
 # RWB and its source collector over the out lane. The T arms hang from the
-# line under the middle of M1 as two straight metal-1 straps side by side,
+# line under the middle of M1 as two straight metal-4 straps side by side,
 # which meet in the T node at their lower ends. Cph and R2 hang from the T
 # node, and the shunt stack M2 over M3 sits under them, with Ctop in the
 # gap between the two islands. Bias resistors stand beside their islands:
@@ -81,7 +81,6 @@ set well_gap  5.5      ;# island to island, dnwell.3
 set pitch     2.51     ;# bias resistor columns
 set arm_gap   0.5      ;# between the two arm straps
 set tee_high  2.0      ;# T node under the arms
-set landing   2.5      ;# via stack from each arm up to the line
 
 lassign [island::size $finger $m1_nf $m1_rows] wide1 high1
 lassign [island::size $finger $m2_nf $m2_rows] wide2 high2
@@ -149,17 +148,17 @@ if {$col_r1 < max($x1 + $wide1, $x2 + $wide2, $x3 + $wide3) + 0.85} {
 # The straps stay straight, because every bend would leave the extracted
 # length in doubt by 2 w, more than LVS allows. Side by side, with the
 # current going down one and up the other, they close only a narrow slot.
-island::rect rmetal1 [lindex $arm_a 0] $arm_bot [lindex $arm_a 1] -$line
-island::rect rmetal1 [lindex $arm_b 0] $arm_bot [lindex $arm_b 1] -$line
+# They are drawn in the line's own metal 4, so that no via lies in series
+# with an arm. A via stack under the line put 0.07 to 0.35 ohm in each
+# arm that no netlist carried.
+island::rect rmetal4 [lindex $arm_a 0] $arm_bot [lindex $arm_a 1] -$line
+island::rect rmetal4 [lindex $arm_b 0] $arm_bot [lindex $arm_b 1] -$line
 
-# Landings under the line, the full height of it to keep the vias' share
-# of the arm resistance small
-island::stack [expr {[lindex $arm_a 1] - $landing}] -$line [lindex $arm_a 1] $line 1 4
-island::stack [lindex $arm_b 0] -$line [expr {[lindex $arm_b 0] + $landing}] $line 1 4
-
-# T node across the lower ends
-island::rect m1 [lindex $arm_a 0] $tee_bot [lindex $arm_b 1] $arm_bot
-island::net tee metal1 $t_x [expr {($tee_bot + $arm_bot) / 2.0}]
+# T node across the lower ends in metal 4, down to metal 1 over the drop.
+# These cuts are in series with R2 and Cph only.
+island::rect metal4 [lindex $drop 0] $tee_bot [lindex $arm_b 1] $arm_bot
+island::stack [lindex $drop 0] $tee_bot [lindex $drop 1] $arm_bot 1 4
+island::net tee metal4 $t_x [expr {($tee_bot + $arm_bot) / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Series switch M1, RWB and the RF line
@@ -171,7 +170,7 @@ lassign [dict get $m1 source] sx1 sy1 sx2 sy2
 island::strap [dict get $m1 drain]
 island::strap [dict get $m1 source]
 
-# In line to the R1a landing, and RWB from its upper edge to the drain
+# In line to the top of R1a, and RWB from its upper edge to the drain
 # collector
 set rwb_x2 $dx2
 set rwb_x1 [expr {$rwb_x2 - $rwb_w}]
@@ -181,7 +180,7 @@ island::rect metal4 $rwb_x1 $dy1 $rwb_x2 [expr {$dy1 + 1.0}]
 island::net in_strap metal4 $dx1 [expr {$dy1 + 0.5}]
 set rwb_drawn [expr {$dy1 - $line}]
 
-# Out line from the R1b landing, and the out lane down to it from the
+# Out line from the top of R1b, and the out lane down to it from the
 # source collector
 set lane_x1 [expr {$sx2 - $rwb_w}]
 island::rect metal4 $lane_x1 [expr {$line - 1.0}] $sx2 [expr {$sy1 + 1.0}]

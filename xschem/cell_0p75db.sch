@@ -22,27 +22,28 @@ C {iopin.sym} -590 -250 0 0 {name=p10 lab=dnw2}
 C {iopin.sym} -590 -220 0 0 {name=p11 lab=pw3}
 C {iopin.sym} -590 -190 0 0 {name=p12 lab=dnw3}
 T {series path} -320 -560 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/res_generic_m1.sym} -300 -440 0 0 {name=R1a
+C {sky130_fd_pr/res_generic_m4.sym} -300 -440 0 0 {name=R1a
 W=1
-L=20.24
-model=res_generic_m1
+L=54.64
+model=res_generic_m4
 mult=1}
 N -300 -470 -300 -490 {lab=in}
 C {lab_pin.sym} -300 -490 0 0 {name=l1 sig_type=std_logic lab=in}
 N -300 -410 -300 -390 {lab=tee}
 C {lab_pin.sym} -300 -390 0 0 {name=l2 sig_type=std_logic lab=tee}
-C {sky130_fd_pr/res_generic_m1.sym} -60 -440 0 0 {name=R1b
+C {sky130_fd_pr/res_generic_m4.sym} -60 -440 0 0 {name=R1b
 W=1
-L=20.24
-model=res_generic_m1
+L=54.64
+model=res_generic_m4
 mult=1}
 N -60 -470 -60 -490 {lab=tee}
 C {lab_pin.sym} -60 -490 0 0 {name=l3 sig_type=std_logic lab=tee}
 N -60 -410 -60 -390 {lab=out}
 C {lab_pin.sym} -60 -390 0 0 {name=l4 sig_type=std_logic lab=out}
-T {R1a, R1b: 2.61 ohm metal-1 straps, 1 um
-wide for 45 mA rms at +20 dBm. Poly arms
-this low would be mostly contact heads.} -320 -365 0 0 0.2 0.2 {}
+T {R1a, R1b: 2.61 ohm metal-4 straps, 1 um
+wide for 45 mA rms at +20 dBm. In the
+line's metal, so no via is in series.
+Poly arms this low would be mostly heads.} -320 -365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -440 0 0 {name=M1
 L=0.15
 W=165
