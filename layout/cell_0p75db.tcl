@@ -9,11 +9,11 @@
 
 set cell     cell_0p75db
 set r1_w     1.0      ;# metal-4 arm straps, no narrower for the RF current
-set r1_l     54.64
+set r1_l     52.24
 set r2_w     5.73     ;# one res_high_po_5p73 segment
 set r2_l     5.28
 set cph_w    3.21
-set cph_l    8.02
+set cph_l    10.03
 set ctop_w   2.4
 set finger   5.0
 set m1_nf    33

@@ -9,11 +9,11 @@
 
 set cell     cell_1p5db
 set r1_w     1.0      ;# metal-4 arm straps, no narrower for the RF current
-set r1_l     97.75
+set r1_l     96.10
 set r2_w     5.73     ;# one res_high_po_5p73 segment
 set r2_l     2.40
 set cph_w    4.01
-set cph_l    10.02
+set cph_l    12.53
 set ctop_w   2.4
 set finger   5.0
 set m1_nf    42

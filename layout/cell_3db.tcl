@@ -21,10 +21,10 @@ set m3_rows      2
 set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
 set ra_l         1.32
 set rb_nx        5
-set rb_l         0.78
+set rb_l         0.82
 set rs_nx        2
 set rs_l         2.26
-set cph_side     9.32
+set cph_side     8.59
 set rmid_l       2.39    ;# res_xhigh_po_0p35 from here on
 set rg1_l        1.6
 set rg2_l        1.82

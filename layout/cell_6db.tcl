@@ -19,10 +19,10 @@ set shunt_rows   2
 set ra_nx        3       ;# RA1 RA2 RB RS, res_high_po_5p73 segments
 set ra_l         1.32
 set rb_nx        2
-set rb_l         0.83
+set rb_l         0.88
 set rs_nx        3
 set rs_l         0.74
-set cph_side     13.31
+set cph_side     11.53
 set cs_side      6.37
 set ct_side      3.18
 set rmid1_l      1.33    ;# res_xhigh_po_0p35 from here on

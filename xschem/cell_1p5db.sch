@@ -24,7 +24,7 @@ C {iopin.sym} -590 -190 0 0 {name=p12 lab=dnw3}
 T {series path} -320 -560 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_generic_m4.sym} -300 -440 0 0 {name=R1a
 W=1
-L=97.75
+L=96.10
 model=res_generic_m4
 mult=1}
 N -300 -470 -300 -490 {lab=in}
@@ -33,14 +33,14 @@ N -300 -410 -300 -390 {lab=tee}
 C {lab_pin.sym} -300 -390 0 0 {name=l2 sig_type=std_logic lab=tee}
 C {sky130_fd_pr/res_generic_m4.sym} -60 -440 0 0 {name=R1b
 W=1
-L=97.75
+L=96.10
 model=res_generic_m4
 mult=1}
 N -60 -470 -60 -490 {lab=tee}
 C {lab_pin.sym} -60 -490 0 0 {name=l3 sig_type=std_logic lab=tee}
 N -60 -410 -60 -390 {lab=out}
 C {lab_pin.sym} -60 -390 0 0 {name=l4 sig_type=std_logic lab=out}
-T {R1a, R1b: 4.67 ohm metal-4 straps, 1 um
+T {R1a, R1b: 4.59 ohm metal-4 straps, 1 um
 wide for 45 mA rms at +20 dBm. In the
 line's metal, so no via is in series.
 Poly arms this low would be mostly heads.} -320 -365 0 0 0.2 0.2 {}
@@ -64,7 +64,7 @@ N 220 -410 220 -390 {lab=out}
 C {lab_pin.sym} 220 -390 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 -440 0 1 {name=l8 sig_type=std_logic lab=pw1}
 T {M1: 42 x 5 um. Ron of 3.7 ohm across
-9.3 ohm of arms, about 0.23 dB of
+9.2 ohm of arms, about 0.23 dB of
 reference loss.} 180 -365 0 0 0.2 0.2 {}
 T {shunt arm} -320 -260 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_5p73.sym} -300 -160 0 0 {name=R2
@@ -80,12 +80,12 @@ C {lab_pin.sym} -320 -160 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {R2: 208.9 ohm, one segment whose model
 carries its heads. With about 20 ohm of
 stack Ron it sets the step.} -320 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=10.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -160 0 0 {name=Cph model=cap_mim_m3_1 W=4.01 L=12.53 MF=1 spiceprefix=X}
 N -60 -190 -60 -210 {lab=tee}
 C {lab_pin.sym} -60 -210 0 1 {name=l13 sig_type=std_logic lab=tee}
 N -60 -130 -60 -110 {lab=arm}
 C {lab_pin.sym} -60 -110 0 1 {name=l14 sig_type=std_logic lab=arm}
-T {Cph: 83 fF. Gives the attenuation
+T {Cph: 104 fF. Gives the attenuation
 state the lag that the off stack
 gives the reference state, and a little
 more to offset the larger cells' lead.} -80 -85 0 0 0.2 0.2 {}

@@ -37,11 +37,11 @@ C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.78 model=res_high_po_5p73 spiceprefix=X mult=5}
+C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.82 model=res_high_po_5p73 spiceprefix=X mult=5}
 C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
-T {23.4 ohm bridge, 5 x 0.78 um. Above the ideal
+T {23.9 ohm bridge, 5 x 0.82 um. Above the ideal
 20.6 ohm to cover the reference-state loss,
 less the loss that CPH adds.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=2.26 model=res_high_po_5p73 spiceprefix=X mult=2}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a_heads}
 C {lab_pin.sym} 280 -950 0 0 {name=l_rs_b sig_type=std_logic lab=vss}
 T {100.4 ohm, 2 x 2.26 um, matched to the bridge,
 less the 7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=9.32 L=9.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=8.59 L=8.59 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a_heads}
-T {177 fF. Gives the attenuation state the lag
+T {150 fF. Gives the attenuation state the lag
 that the off stack gives the reference state,
 centred between the cap corners on the
 extracted cascade.} 740 -980 0 0 0.20 0.20 {}
@@ -164,8 +164,8 @@ C {lab_pin.sym} 1100 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
 T {Drawn metal-5 route from the in stub back
 over M1 to the heads of RA1 and RB (0.08 ohm)} 1140 -780 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m4.sym} 1100 -550 0 0 {name=RWA W=2.69 L=6.61 model=res_generic_m4 mult=1}
+C {sky130_fd_pr/res_generic_m4.sym} 1100 -550 0 0 {name=RWA W=2.73 L=5.88 model=res_generic_m4 mult=1}
 C {lab_pin.sym} 1100 -580 0 0 {name=l_rwa_p sig_type=std_logic lab=a_heads}
 C {lab_pin.sym} 1100 -520 0 0 {name=l_rwa_m sig_type=std_logic lab=a}
 T {Drawn metal-4 strip from the heads of RS
-down to M2 (0.11 ohm)} 1140 -580 0 0 0.20 0.20 {}
+down to M2 (0.10 ohm)} 1140 -580 0 0 0.20 0.20 {}

@@ -39,11 +39,11 @@ C {lab_pin.sym} -500 -980 3 0 {name=l_ra2_p sig_type=std_logic lab=t}
 C {lab_pin.sym} -500 -920 1 0 {name=l_ra2_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -520 -950 0 0 {name=l_ra2_b sig_type=std_logic lab=vss}
 T {As RA1} -460 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.83 model=res_high_po_5p73 spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po_5p73.sym} -100 -950 0 0 {name=RB L=0.88 model=res_high_po_5p73 spiceprefix=X mult=2}
 C {lab_pin.sym} -100 -980 3 0 {name=l_rb_p sig_type=std_logic lab=in_heads}
 C {lab_pin.sym} -100 -920 1 0 {name=l_rb_m sig_type=std_logic lab=out_heads}
 C {lab_pin.sym} -120 -950 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
-T {59.9 ohm bridge, 2 x 0.83 um. Above the ideal
+T {61.3 ohm bridge, 2 x 0.88 um. Above the ideal
 49.8 ohm to cover the reference-state loss,
 less the loss that CPH adds.} -60 -980 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -950 0 0 {name=RS L=0.74 model=res_high_po_5p73 spiceprefix=X mult=3}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 300 -920 1 0 {name=l_rs_m sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 -950 0 0 {name=l_rs_b sig_type=std_logic lab=vss}
 T {38.2 ohm, 3 x 0.74 um, matched to the bridge,
 less the 7.7 ohm stack and the CPH trim.} 340 -980 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=13.31 L=13.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -950 0 0 {name=CPH model=cap_mim_m3_1 W=11.53 L=11.53 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -980 3 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 700 -920 1 0 {name=l10 sig_type=std_logic lab=a}
-T {358 fF. Gives the attenuation state the lag
+T {269 fF. Gives the attenuation state the lag
 that the off stacks give the reference state,
 centred between the cap corners on the
 extracted cascade.} 740 -980 0 0 0.20 0.20 {}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 2300 20 0 0 {name=l_rws_p sig_type=std_logic lab=vss_strap}
 C {lab_pin.sym} 2300 80 0 0 {name=l_rws_m sig_type=std_logic lab=vss}
 T {Drawn metal-4 strap from M4 to the vss
 rail, 10 by 12.57 um (0.06 ohm).} 2340 20 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.275 L=17.8 model=res_generic_m5 mult=1}
+C {sky130_fd_pr/res_generic_m5.sym} 2300 -750 0 0 {name=RWI W=12.325 L=17.8 model=res_generic_m5 mult=1}
 C {lab_pin.sym} 2300 -780 0 0 {name=l_rwi_p sig_type=std_logic lab=in}
 C {lab_pin.sym} 2300 -720 0 0 {name=l_rwi_m sig_type=std_logic lab=in_heads}
 T {Drawn metal-5 plate from the in stub over
