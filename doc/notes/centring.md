@@ -83,3 +83,24 @@ The trials were made on scratch copies of the merged and schematic netlists of c
 The resistor factors scale the body lengths of RB (cell_6db, cell_3db) and R2 (cell_1p5db, cell_0p75db). Trial 7 reached the phase aim with the most room, but the longer R2 behind a 3.5 times Cph made the switched-T states the worst S11 (codes 0001 to 0011 at -11.19 dB, ss_hot), so trial 8 went back to 2.5 times on the small cells and put more on the large ones. Trial 8 was drawn (commit 5ec4ab1): CPH of cell_6db 13.31 um square (358 fF), of cell_3db 9.32 um square (177 fF), Cph of cell_1p5db 4.01 by 10.02 um (84 fF) and of cell_0p75db 3.21 by 8.02 um (54 fF), RB of 2 x 0.83 um (59.9 ohm) and 5 x 0.78 um (23.4 ohm), and R2 of 2.40 um (208.9 ohm) and 5.28 um (372.3 ohm). The drawn cells gave the trial's figures within 0.01 dB of error and 0.02 deg, and S11 0.08 dB worse from the larger plates.
 
 The drawn design meets the phase aim at every corner with 0.4 deg to spare and holds every locked corner at 0.2 dB or less, but its worst crossing rose from 0.435 to 0.478 dB, 0.022 dB inside the specification's 0.5 dB. Trials 3 and 5 show the trade: with less CPH on the bridged-T cells the worst crossing comes down to about 0.44 dB while the worst phase rises to 2.85 deg. The crossing aim of 0.4 dB is out of reach of centring in every trial, as it was before (section 4).
+
+## 6. Switched-T arms in metal 4
+
+The switched-T arms were redrawn in metal 4 so that no via lies in series with them (note on wiring resistance, section 6). Metal 4 spreads more over the corners than metal 1, so the arm width was chosen first, in scratch copies of the merged and schematic netlists of commit 437b66d with each arm at the resistance of the metal-1 strap at 27 C. The drawn cells then served as the base for a second round of trials on the phase capacitors, again in scratch copies of both netlists, with the sparam deck run at all eight corners of benches/crossings.toml. The centred column shifts each bit by a constant in the Touchstone files, holding every locked corner at 0.195 dB or less, as in section 5. The trials are given in the following table, with capacitor areas as factors on those of commit 437b66d in the order cell_6db, cell_3db, cell_1p5db, cell_0p75db, and the worst figure of the locked corners and of the crossings.
+
+| Trial | Arms | Capacitor area | Phase, locked (deg) | Phase, crossings (deg) | RMS error, locked (dB) | RMS error, crossings (dB) | Centred, crossings (dB) | S11, locked (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 437b66d | metal 1, 1 um | 1, 1, 1, 1 | 1.72 | 2.60 | 0.193 | 0.478 | 0.471 | -11.32 |
+| 1 | metal 4, 0.5 um | 1, 1, 1, 1 | 1.75 | 2.64 | 0.242 | 0.517 | | -11.24 |
+| 2 | metal 4, 0.7 um | 1, 1, 1, 1 | 1.74 | 2.63 | 0.225 | 0.494 | | -11.28 |
+| 3 | metal 4, 1 um | 1, 1, 1, 1 | 1.73 | 2.62 | 0.212 | 0.479 | | -11.31 |
+| Drawn, 666f966 | metal 4, 1 um | 1, 1, 1, 1 | 1.72 | 2.60 | 0.209 | 0.480 | 0.494 | -11.37 |
+| 4 | as drawn | 0.6875, 0.8, 1, 1 | 2.52 | 3.37 | 0.254 | 0.489 | 0.444 | -11.38 |
+| 5 | as drawn | 0.6875, 0.8, 1.6, 1.6 | 2.01 | 2.77 | 0.227 | 0.454 | 0.461 | -11.06 |
+| 6 | as drawn | 0.8, 0.9, 1, 1 | 2.19 | 3.05 | 0.237 | 0.471 | 0.461 | -11.37 |
+| 7 | as drawn | 0.75, 0.85, 1.25, 1.25 | 2.09 | 2.93 | 0.233 | 0.465 | 0.460 | -11.27 |
+| Drawn, 10909f4 | as drawn | as 7, centred | 2.10 | 2.93 | 0.197 | 0.465 | 0.467 | -11.30 |
+
+On commit 666f966 the arms were 97.75 and 54.64 um, of the resistance of the metal-1 straps, and ff_hot read 0.209 dB. Centring alone could then hold ff_hot at 0.195 dB only with the worst crossing at 0.494 dB, because ff_hot (hot, passives low) sits on the same side as ss_hot_rclow while ff_cold_rchigh bounds the other side. Less CPH on the bridged-T cells narrows the span, as in section 5, and trial 4 reached 0.444 dB centred, but its phase variation at ss_hot_rclow was 3.37 deg. More Cph on the switched-T cells brings the phase back and costs S11 at ss_hot (trial 5, -11.06 dB). Trial 7 keeps the phase under 3 deg with S11 0.05 dB worse than on commit 437b66d. It was drawn with the steps it asked for: RB of cell_6db at 2 x 0.88 um (61.3 ohm at 27 C), RB of cell_3db at 5 x 0.82 um (23.9 ohm), the arms at 96.10 and 52.24 um (4.59 and 2.49 ohm), CPH of 11.53 um square (269 fF) and 8.59 um square (150 fF), and Cph of 4.01 by 12.53 um (104 fF) and 3.21 by 10.03 um (68 fF). The drawn cells gave the trial's centred figures within 0.007 dB.
+
+The step errors at 3.1 GHz on the drawn cells of commit 10909f4 show what limits the crossings. Code 1111 reads -0.645 dB at ss_hot_rclow and +0.700 dB at ff_cold_rchigh. At ss_hot, which differs from ss_hot_rclow only in its passives (high), it reads +0.007 dB, and at ff_cold_1v98, which differs from ff_cold_rchigh only in its passives (low), +0.311 dB. The passive corner therefore moves code 1111 by 0.39 to 0.65 dB, and the switch corner with temperature by about 0.96 dB at equal passives. Every bit rises with the passives, the 6 dB bit most (0.25 dB from ss_hot_rclow to ss_hot). The aim of 0.4 dB at every crossing stays out of reach of centring and of the phase capacitors, and needs a bridged-T step that is less sensitive to the absolute value of its resistors or a smaller Ron spread.

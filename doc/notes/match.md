@@ -90,15 +90,15 @@ The larger phase capacitors of the note on centring (section 5) cost 0.08 dB of 
 | ss_hot_rclow | -11.69 | -11.82 |
 | ff_cold_rchigh | -12.23 | -12.53 |
 
-The aim of -13 dB is missed at every corner after the attempts above. The best figure is -11.42 dB for S11 and -11.72 dB for S22 at ss_hot on commit bc42053, before the phase capacitors were enlarged, and -11.32 and -11.62 dB on the present design. The specification's -10 dB holds at every corner with 1.32 dB to spare.
+The aim of -13 dB is missed at every corner after the attempts above. The best figure is -11.42 dB for S11 and -11.72 dB for S22 at ss_hot on commit bc42053, before the phase capacitors were enlarged, -11.32 and -11.62 dB on commit 5ec4ab1, and -11.30 and -11.70 dB on the present design (commit 10909f4), where the larger Cph of the switched-T cells costs 0.03 dB of S11. The specification's -10 dB holds at every corner with 1.30 dB to spare.
 
-The design aims and where the present design stands on them are given in the following table (extracted cells, commit 5ec4ab1, the runs above and `make crossings`).
+The design aims and where the present design stands on them are given in the following table (extracted cells, commit 10909f4, `make crossings`).
 
 | Figure | Specification | Aim | Worst, locked corners | Worst, crossings | Aim |
 |---|---|---|---|---|---|
-| S11 and S22 (dB) | -10 | -13 | -11.32 (ss_hot) | -11.69 (ss_hot_rclow) | missed, best -11.42 on bc42053 |
-| RMS phase variation (deg) | 7 | 3 | 1.72 (ff_hot) | 2.60 (ss_hot_rclow) | met |
-| RMS attenuation error, locked (dB) | 0.5 | 0.2 | 0.193 (ff_hot) | | met |
-| RMS attenuation error, crossings (dB) | 0.5 | 0.4 | | 0.478 (ff_cold_rchigh) | missed, best 0.425 by centring on bc42053 |
+| S11 and S22 (dB) | -10 | -13 | -11.30 (ss_hot) | -11.77 (ss_hot_rclow) | missed, best -11.42 on bc42053 |
+| RMS phase variation (deg) | 7 | 3 | 2.10 (ff_hot) | 2.93 (ss_hot_rclow) | met |
+| RMS attenuation error, locked (dB) | 0.5 | 0.2 | 0.197 (ff_hot) | | met |
+| RMS attenuation error, crossings (dB) | 0.5 | 0.4 | | 0.465 (ff_cold_rchigh) | missed, best 0.425 by centring on bc42053 |
 
-The crossing aim for the attenuation error was missed in every trial of the note on centring (sections 4 and 5) and in the wider series stack above, because the Ron spread of the bridged-T switches sets the span of code 1111 and the larger CPH adds to it at the crossings that tie the capacitors to the resistors.
+The crossing aim for the attenuation error was missed in every trial of the note on centring (sections 4 to 6) and in the wider series stack above, because the Ron spread of the bridged-T switches sets the span of code 1111 and the larger CPH adds to it at the crossings that tie the capacitors to the resistors.

@@ -136,3 +136,38 @@ Section 3 puts the metal-1 strap joining the heads of a group at 0.4 to 0.8 ohm 
 ### 5.4 Limits of extresist
 
 extresist models every tile as a one-dimensional resistor along one axis and places one node at the centre of every contact area. Both arm ends meet the top edge of the T-node bar, so it merges them into one node and gives the turn no resistance, and the 2-D solve of section 3 stands for it. The same merge drops one row of heads of RA2 in cell_6db and of RA1 in cell_3db, which the script names. At a landing the current from an arm's end must cross half of the 10 um tall via stack in metal 1 (two squares, 0.25 ohm) before it reaches the node of the cuts, so extresist gives 0.35 ohm where the cuts alone give 0.07 ohm. The real current climbs the nearest cuts first, so the extracted figures of the landings are upper bounds and the cut estimates of section 4.3 are lower bounds. The upper bounds were not simulated. At the switched-T landings they exceed the share counted in section 3 by about 0.28 ohm an arm.
+
+## 6. Switched-T arms in metal 4
+
+### 6.1 Failure
+
+The metal-1 arms of cell_1p5db and cell_0p75db landed on the metal-4 line through a via stack 2.5 um wide and the 10 um height of the line, and each arm entered its stack at the bottom edge. The current spread up through a narrow metal-1 plate before it reached the far cuts, so the landing lay between the 0.07 ohm of the cuts in parallel (section 3) and the 0.35 to 0.37 ohm that extresist gives (section 5.4), 3 to 14% of an arm, and no netlist carried it. With 0.47 ohm added to each arm in scratch netlists, the RMS attenuation error at ff_cold_rchigh rose by about 0.06 dB, which the present crossing margin could not take.
+
+### 6.2 Fix
+
+The arms are drawn in metal 4 (res_generic_m4, rm4 marker), the metal of the line, and abut the line at their upper ends, so that no via lies in series with an arm. The T node is a metal-4 bar across their lower ends, and a 2 um square via stack takes it down to the metal-1 drop to R2 and to Cph. These cuts are in series with R2 and Cph only. The arms stay 1 um wide and straight. Metal 4 at 1 um carries more current than the earlier metal-1 strap, and a narrower strap spreads more over the corners (section 6.4).
+
+### 6.3 Figures
+
+The following table gives `make partial-rc` on the drawn cells before (commit 437b66d, metal-1 arms) and after (commit 10909f4, metal-4 arms), from the extracted layouts. The figures are upper bounds for the reasons of section 5.4.
+
+| Cell | Metal | Before (ohm) | After (ohm) |
+|---|---|---|---|
+| cell_1p5db | R1a upper end to the end of RWB | 0.351 | 0.032 |
+| cell_1p5db | R1a upper end to the in port | 0.377 | 0.058 |
+| cell_1p5db | R1b upper end to the out port | 0.374 | 0.054 |
+| cell_1p5db | Turn through the T-node bar, arm end to arm end | 0, merged | 0.035 |
+| cell_1p5db | T node to the T head of R2 | 1.145 | 1.885 |
+| cell_0p75db | R1a upper end to the end of RWB | 0.347 | 0.027 |
+| cell_0p75db | R1a upper end to the in port | 0.372 | 0.053 |
+| cell_0p75db | R1b upper end to the out port | 0.343 | 0.050 |
+| cell_0p75db | Turn through the T-node bar, arm end to arm end | 0, merged | 0.035 |
+| cell_0p75db | T node to the T head of R2 | 1.020 | 1.729 |
+
+The metal in series with an arm and in no marker is now the line between the arm's end and the branch to M1 (at most 0.032 ohm on the in side, and less than the 0.054 ohm to the port on the out side) and half of the turn through the T bar (0.018 ohm), so at most about 0.05 ohm an arm, none of it a via. In metal 4 the arm ends no longer meet on one node, so extresist now resolves the turn. The path from the T node to R2 gained about 0.7 ohm, the new via stack, but it lies in series with R2 (209 and 372 ohm) and moves a step by under 0.003 dB. The in-port and out-port figures include the line common to both states.
+
+### 6.4 Spread of metal 4
+
+Metal 4 spreads more over the corners than metal 1. At the resistor-high corner its sheet rises 13.4% against 11.2% for metal 1, and its width tolerance is 2.6 times as large. Arms of equal resistance were tried in scratch copies of the merged and schematic netlists of commit 437b66d, at widths of 0.5, 0.7 and 1.0 um (note on centring, section 6). At 0.5 um the worst crossing rose from 0.478 to 0.517 dB and ff_hot from 0.193 to 0.242 dB, at 0.7 um to 0.494 and 0.225 dB, and at 1.0 um to 0.479 and 0.212 dB. The arms were drawn at 1.0 um. They are 96.10 um long in cell_1p5db and 52.24 um in cell_0p75db, which makes those cells 200.8 and 154.5 um tall.
+
+Magic puts the capacitance of each arm body on a node of its own (section 3), so it is not simulated. In cell_1p5db it is 4.5 fF from each arm to vss and 8.4 fF between the two arms. At 3.1 GHz these are 11 and 6 kohm, across arms of 4.6 ohm.
