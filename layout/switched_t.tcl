@@ -371,9 +371,6 @@ puts [format "%s RWS w=%.3f l=%.3f" $cell $rws_w $rws_drawn]
 
 # DRC left on, so an undersized via shows in the log
 drc on
-drc check
-drc catchup
-select top cell
-puts "$cell drc [drc list count total]"
+island::drc_report
 island::finish $cell
 quit -noprompt

@@ -45,8 +45,20 @@ def transistors(cell):
     if not os.path.isfile(path):
         return ""
     with open(path) as handle:
-        devices = [DEVICE.match(line) for line in handle]
-    return ", ".join(f"{match[1]} {float(match[2]):g}" for match in devices if match)
+        devices = [match for match in map(DEVICE.match, handle) if match]
+
+    # Repeated devices (MPb_sh3, MPb_se0, ...) of one width shown once
+    groups = {}
+    for match in devices:
+        groups.setdefault(match[1].split("_")[0], []).append(float(match[2]))
+    words = []
+    for name, widths in groups.items():
+        if len(widths) > 1 and len(set(widths)) == 1:
+            words.append(f"{name} {len(widths)} x {widths[0]:g}")
+        else:
+            words.extend(f"{match[1]} {float(match[2]):g}" for match in devices
+                         if match[1].split("_")[0] == name)
+    return ", ".join(words)
 
 
 def main(cells):
