@@ -80,6 +80,8 @@ The second attempt drew the devices of attempt 1 in the four cells. Each bridged
 | cell_0p75db | R1a, R1b | res_generic_m1, 1 x 20.24 um | 2.61 |
 | cell_0p75db | R2 | res_high_po_5p73, 1 x 4.67 um | 337.3 |
 
+The table gives attempt 2 as drawn on commit 980feaa. Later centring changed RB of both bridged-T cells and R2 of both switched-T cells, and the switched-T arms are now metal-4 straps (doc/notes/centring.md, sections 4 to 6, and doc/notes/wiring_resistance.md, section 6). The schematics give the present sizes.
+
 The groups are wider than the old 4 um segments, so the gap between the two series switches of cell_6db grew from 9.0 to 12.6 um, and the cells now measure 52.1 x 83.9 um (cell_6db), 42.9 x 70.3 um (cell_3db), 25.7 x 132.4 um (cell_1p5db) and 23.8 x 115.6 um (cell_0p75db). The arms make the switched-T cells taller, and rf_core grows to 153.4 x 139.4 um. Every cell and rf_core pass DRC and LVS in signoff.
 
 The switched-T arms were first drawn at the values of attempt 1 (22.32 and 38.95 um). The steps of codes 0001 and 0010 then read 0.05 and 0.07 dB high at tt and stayed positive at every crossing, because the metal's temperature coefficient moves them with temperature as well as with corner. The arms were shortened to 20.24 and 36.20 um, which moved the worst crossing from ff_cold_rchigh (0.486 dB) to a balance between ss_hot_rclow and ff_cold_rchigh (doc/notes/centring.md, section 3).
