@@ -49,14 +49,30 @@ Rout1 out1 0 50
 Rin0  in0  0 50
 Rout0 out0 0 50
 
+* T and shunt nodes at 0 V, because res_xhigh_po's voltage coefficient
+* otherwise lets the operating point settle with a stack's middle node at
+* tens of volts (cell_3db's m at 61 V at ss_hot)
+.nodeset v(x6db.t)=0 v(x6db.a)=0 v(x6db.m)=0 v(x6db.s)=0
++ v(x3db.t)=0 v(x3db.a)=0 v(x3db.m)=0
++ v(x1p5db.tee)=0 v(x1p5db.arm)=0 v(x1p5db.stack)=0
++ v(x0p75db.tee)=0 v(x0p75db.arm)=0 v(x0p75db.stack)=0
+
 .control
 set num_threads=1
 save q3 sh3 sh2 sh1 sh0 se3 se2 se1 se0 vdd#branch
 + x6db.g1 x6db.g2 x6db.g3 x6db.g4 x3db.g1 x3db.g2 x3db.g3
 + x1p5db.g1 x1p5db.g2 x1p5db.g3 x0p75db.g1 x0p75db.g2 x0p75db.g3
++ x6db.t x6db.a x6db.m x6db.s x3db.t x3db.a x3db.m
++ x1p5db.tee x1p5db.arm x1p5db.stack x0p75db.tee x0p75db.arm x0p75db.stack
 * Gear integration, because the trapezoidal method rang by some uA from
 * step to step in the supply current and left its average at random
 option method=gear
+op
+let offset = abs(v(x6db.t)) + abs(v(x6db.a)) + abs(v(x6db.m)) + abs(v(x6db.s)) + abs(v(x3db.t)) + abs(v(x3db.a)) + abs(v(x3db.m)) + abs(v(x1p5db.tee)) + abs(v(x1p5db.arm)) + abs(v(x1p5db.stack)) + abs(v(x0p75db.tee)) + abs(v(x0p75db.arm)) + abs(v(x0p75db.stack))
+if offset > 1e-3
+  echo "Error: false operating point, the cells' inner nodes sum to $&offset V off 0 V"
+end
+destroy all
 tran 10p 420n 0 0.5n
 
 meas tran top max v(q3)
