@@ -24,46 +24,48 @@ SCLK SDI LE RST_N ─► crustep_spi (SV) ─► q[3:0], q_n[3:0] ─► driver 
 
 ## 2. Results
 
-The RF core is drawn in Magic, and every transistor row is signed off on the extracted cells. The datasheet (doc/datasheet.rst) gives the full results, the code table and the plots. The figures below come from `signoff run signoff/crustep.toml` on commit 980feaa (2026-12-21, 507 s on 8 cores), which ended SIGNOFF PASS with every planted fault caught. In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged (see section 6), the line of rf_core carries the loads from rf_core's extraction, and the island diodes carry the drawn areas. The driver and the converter are not drawn, so the driver runs from its schematic and the converter as RTL, and signoff labels the transistor rows as schematic for that reason. The schematic column is the worst corner of the earlier run on commit 4676c15, before the core was drawn and resized. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
+The RF core and the gate driver are drawn in Magic, and every transistor row is signed off on extracted netlists. The datasheet (doc/datasheet.rst) gives the full results, the code table and the plots. The figures below come from `signoff run signoff/crustep.toml` on commit 2691e36, which ended SIGNOFF PASS in 378 s on 8 cores with every planted fault caught and both design goals met. In that run each of the four cells is simulated from its own extraction with the fingers of every switch merged and Magic's island-junction capacitors dropped (see section 6), the island diodes of crustep_rf carry the drawn areas, and the driver is simulated from signoff's extraction of its layout. No cell is simulated from its schematic. The converter runs as RTL. P1dB reached the end of the sweep in every case, so +18 dBm is a lower bound.
 
-| Row | Limit | Schematic, worst corner | Extracted tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| RMS attenuation error (dB) | 0.5 | 0.125 | 0.089 | 0.120 | 0.202 | 0.197 |
-| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.176 | 0.072 to 0.120 | | | |
-| RMS phase variation (deg) | 7 | 2.06 | 4.14 | 3.58 | 3.75 | 4.80 |
-| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 2.32 | 2.24 | 2.29 | 2.75 | 2.34 |
-| Worst S11 (dB) | -10 | -10.9 | -11.23 | -10.81 | -10.75 | -11.83 |
-| Worst S22 (dB) | -10 | -11.2 | -11.45 | -11.00 | -11.08 | -12.00 |
-| Input P1dB, 0000 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
-| Input P1dB, 1111 (dBm) | +10 | >18 | >18 | >18 | >18 | >18 |
-| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0002 | 0.0000 | 0.0004 | 0.0001 |
-| Static current, driver and core (uA) | 1 | 0.0069 | 0.0069 | | | |
-| Worst code error over the serial bus (dB) | 0.375 | 0.162 | 0.069 | 0.205 | 0.199 | 0.216 |
-| Model against the extracted core, 3.1 GHz (dB) | 0.2 | | 0.0016 | 0.0016 | 0.0029 | 0.0027 |
-| Model RMS attenuation error, -40 to 85 C (dB) | 0.5 | | 0.210 | 0.197 | 0.197 | 0.347 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| RMS attenuation error (dB) | 0.5 | 0.064 | 0.115 | 0.124 | 0.197 |
+| RMS attenuation error, 20 mismatch samples at tt (dB) | 0.5 | 0.024 to 0.096 | | | |
+| RMS phase variation (deg) | 7 | 1.25 | 1.23 | 1.40 | 2.10 |
+| Insertion loss, 0000, 3.5 GHz (dB) | 7 | 2.10 | 2.14 | 2.59 | 2.22 |
+| Worst S11 (dB) | -10 | -12.07 | -11.53 | -11.30 | -12.74 |
+| Worst S22 (dB) | -10 | -12.27 | -11.73 | -11.70 | -12.89 |
+| Input P1dB, 0000 (dBm) | +10 | >18 | >18 | >18 | >18 |
+| Input P1dB, 1111 (dBm) | +10 | >18 | >18 | >18 | >18 |
+| Settling error 100 ns after LE (dB) | 0.2 | 0.0002 | 0.0001 | 0.0002 | 0.0002 |
+| Static current, driver and core (uA) | 1 | 0.0069 | | | |
+| Worst code error over the serial bus (dB) | 0.375 | 0.059 | 0.155 | 0.210 | 0.285 |
+| Model against rf_core extracted whole, 3.1 GHz (dB) | 0.2 | 0.0014 | 0.0014 | 0.0035 | 0.0025 |
+| Model RMS attenuation error, -40 to 85 C (dB) | 0.5 | 0.191 | 0.123 | 0.123 | 0.280 |
 
-The model rows come from the Verilog-A model (model/crustep.va), fitted at each corner to each extracted cell alone and compared with the extracted core's cascade (model/README.md). The converter's rows have no corner: its self-checking bench made 19,825 checks with no failure, the Icarus reset test left no unknown output, and the OpenROAD flow on sky130_fd_sc_hd routed it with no violation, with a worst setup slack of 0.771 ns and hold slack of 0.115 ns over the slow and fast libraries with a 5% derate (doc/notes/logic.md, doc/notes/flow.md).
+Every row is labelled extracted: signoff's table calls the project's merged extractions "configured" netlists, and no row is met on a schematic. The model rows come from the Verilog-A model (model/crustep.va), fitted at each corner to each extracted cell alone and compared with rf_core extracted whole (model/README.md). The converter's rows have no corner: its self-checking bench made 19,825 checks with no failure, the Icarus reset test left no unknown output, and the OpenROAD flow on sky130_fd_sc_hd routed it with no violation, with a worst setup slack of 0.771 ns and hold slack of 0.115 ns over the slow and fast libraries with a 5% derate (doc/notes/logic.md, doc/notes/flow.md).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The thinnest margin is the match (S11 -10.75 dB at ss_hot). `make stress` on commit 980feaa, on the extracted cells, gives a worst off-switch Vgs of 0.271 V and Vbs of 0.327 V at +10 dBm, and the top device of a stack takes 47.9 to 54.1% of the swing at tt and ff_hot. The extracted cells count the island junctions twice, as Magic's well capacitance and as the kit's diodes, so the match, phase and loss figures are pessimistic by about half a decibel (doc/notes/island_capacitance.md).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). Two design aims beyond the specification are held by [[goal]] bounds in signoff/crustep.toml, so CI keeps them: an RMS phase variation of 3 deg or less (2.10 deg at worst) and an RMS attenuation error of 0.2 dB or less (0.197 dB at worst, ff_hot) at every locked corner. Two more are missed after their recorded attempts and stand in signoff/pending: S11 and S22 of -13 dB (the worst is S11 of -11.30 dB at ss_hot, doc/notes/match.md), and 0.4 dB of RMS attenuation error at the crossings (0.465 dB at worst). The thinnest margins are therefore the match (1.30 dB inside the limit) and the crossing ff, -40 C, 1.98 V, resistors high (0.035 dB inside 0.5 dB).
 
-The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit 980feaa ended SIGNOFF PASS in 44 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 92 devices and 41 ports, a core RMS attenuation error of 0.109 to 0.176 dB over the four corners (worst at ss_hot), and the planted missing deep n-well caught by LVS.
+The drawn core alone, between 50 ohm ports with its island diodes and extracted as a whole, has its own row in signoff/rf_core.toml. `signoff run signoff/rf_core.toml` on commit 2691e36 ended SIGNOFF PASS in 17 s: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 96 devices and 41 ports, a core RMS attenuation error of 0.079 to 0.169 dB over the four corners on its merged flat extraction, and the planted missing deep n-well caught by LVS. The driver alone has signoff/driver.toml: `signoff run signoff/driver.toml` on commit 562e4da ended SIGNOFF PASS in 7 s, with zero DRC errors, an LVS match of 32 devices and 18 ports, and a worst 10 to 90% line time of 0.067 to 0.096 ns over the four corners into the cells' gate resistors and switches, against the 10 ns that the settling budget gives each time constant. The driver's static current is printed there and judged by no row: 6.8 nA at tt, 0.04 nA at ss_cold, 14 nA at ss_hot and 2.3 uA at ff_hot.
 
-Every step resistor is drawn as a PDK device whose model carries its contact heads: groups of res_high_po_5p73 segments, and metal-1 straps for the switched-T arms (doc/notes/poly_heads.md). At the four crossing corners of benches/crossings.toml, outside the locked corners, every row holds on the extracted cells, with an RMS attenuation error of 0.445 dB at worst (ff, -40 C, 1.98 V, resistors high, `make crossings` on commit 980feaa, doc/notes/crossings.md). signoff/pending lists the branch metal that no netlist carries, with its estimate, and facts about the tools.
+Every step resistor is drawn as a PDK device whose model carries its contact heads: groups of res_high_po_5p73 segments, and metal-4 straps for the switched-T arms, which join the RF line with no via in series (doc/notes/poly_heads.md, doc/notes/wiring_resistance.md). Every landing of a bridged-T step resistor has whole-strap via stacks, held by tests/landings.test. At the four crossing corners of benches/crossings.toml, outside the locked corners, every row holds on the extracted cells, with an RMS attenuation error of 0.465 dB at worst and an RMS phase variation of 2.93 deg at worst (ff, -40 C, 1.98 V, resistors high, and ss, 85 C, 1.62 V, resistors low, `make crossings` on commit 562e4da, doc/notes/crossings.md). `make stress` on commit 562e4da, on the extracted cells with the strap nets probed, gives a worst off-switch Vgs of 0.255 V and Vbs of 0.294 V at +10 dBm, and the top device of a stack takes 45.6 to 52.2% of the swing at tt and ff_hot. signoff/pending lists the missed aims and the metal that no netlist carries, with its estimates.
 
 ## 3. Layout
 
-rf_core is 153.6 by 139.7 um over all layers (21,456 um2). The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it.
+The cells sit in signal order on one straight RF line, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The driver's eight inverter pairs sit in the order of rf_core's gate-line pins. The drawn blocks are given in the following table, printed from the GDS by `make layout-table` (scripts/layout_table.py) on commit 562e4da, with the size over all layers.
+
+| Cell | Size (um) | Area (um2) | Transistor widths (um) |
+|---|---|---|---|
+| cell_6db | 52.1 x 83.9 | 4,376 | M1 255, M2 255, M3 165, M4 165 |
+| cell_3db | 42.8 x 72.3 | 3,097 | M1 240, M2 210, M3 135 |
+| cell_1p5db | 25.7 x 200.8 | 5,165 | M1 210, M2 85, M3 75 |
+| cell_0p75db | 23.8 x 154.5 | 3,676 | M1 165, M2 45, M3 45 |
+| rf_core | 153.5 x 208.1 | 31,943 |  |
+| driver | 53.9 x 15.6 | 841 | MPa 8 x 2, MNa 8 x 1, MPb 8 x 15, MNb 8 x 4 |
 
 ![rf_core](doc/rf_core.png)
 
 doc/rf_core.png is made by scripts/layout_png.py from build/layout/rf_core.gds.
-
-| Cell | Size (um) | Switches (um) |
-|---|---|---|
-| cell_6db | 48.5 x 76.9 | series 2 x 255, shunt 2 x 165 |
-| cell_3db | 43.4 x 71.3 | series 240, shunt 210 and 135 |
-| cell_1p5db | 25.7 x 102.2 | series 210, shunt 85 and 75 |
-| cell_0p75db | 23.8 x 109.9 | series 165, shunt 45 and 45 |
 
 ## 4. Use
 

@@ -20,7 +20,7 @@ The shortest bench of each block ran at the four crossing corners of benches/cro
 
 ## 2. Results
 
-The figures of the crossing corners on the extracted cells of commit 10909f4, with the switched-T arms in metal 4, less CPH on the bridged-T cells, more Cph on the switched-T cells and the bridges and arms centred again (note on centring, section 6), are given in the following table (`make crossings`).
+The figures of the crossing corners on the extracted cells of commit 10909f4, with the switched-T arms in metal 4, less CPH on the bridged-T cells, more Cph on the switched-T cells and the bridges and arms centred again (note on centring, section 6), are given in the following table (`make crossings`). `make crossings` on commit 562e4da, which draws the same cells, gave the same figures to every digit shown, in 148 s.
 
 | Figure | Limit | ff_hot_1v62 | ff_cold_1v98 | ss_hot_rclow | ff_cold_rchigh |
 |---|---|---|---|---|---|

@@ -19,7 +19,7 @@ Model sweep over frequency and temperature
 
 ## 2. Run
 
-The results below come from `make sweep` on commit 980feaa. The whole target took 111 s, each simulation on one thread.
+The results below come from `make sweep` on commit 562e4da. The whole target took 84 s, each simulation on one thread.
 
 ## 3. Results
 
@@ -27,15 +27,15 @@ The worst RMS attenuation error in the band, with the RMS error at the band's ed
 
 | Corner | 2.7 to 3.5 GHz (dB) | 2.7 GHz (dB) | 3.5 GHz (dB) | 2.0 GHz (dB) | 4.5 GHz (dB) |
 |---|---|---|---|---|---|
-| tt | 0.210 at -40 C | 0.210 at -40 C | 0.141 at 85 C | 0.287 at -40 C | 0.270 at 85 C |
-| ss_cold | 0.197 at 85 C | 0.111 at 85 C | 0.197 at 85 C | 0.153 at -40 C | 0.318 at 85 C |
-| ss_hot | 0.197 at 85 C | 0.112 at 85 C | 0.197 at 85 C | 0.152 at -40 C | 0.318 at 85 C |
-| ff_hot | 0.347 at -40 C | 0.347 at -40 C | 0.249 at -40 C | 0.423 at -40 C | 0.331 at 85 C |
+| tt | 0.191 at -40 C | 0.191 at -40 C | 0.165 at -40 C | 0.217 at -40 C | 0.140 at -40 C |
+| ss_cold | 0.123 at 85 C | 0.115 at -40 C | 0.123 at 85 C | 0.129 at -40 C | 0.147 at 85 C |
+| ss_hot | 0.123 at 85 C | 0.114 at -40 C | 0.123 at 85 C | 0.129 at -40 C | 0.147 at 85 C |
+| ff_hot | 0.280 at -40 C | 0.280 at -40 C | 0.239 at -40 C | 0.313 at -40 C | 0.256 at 85 C |
 
-No corner and no temperature misses the specification's 0.5 dB in 2.7 to 3.5 GHz. The margin at ff_hot is 0.153 dB at -40 C, where Ron is least, and it grows by about 0.018 dB for every 5 C of warming. Every worst case lies at an edge of the band, at 2.7 GHz when cold and at 3.5 GHz when hot.
+No corner and no temperature misses the specification's 0.5 dB in 2.7 to 3.5 GHz. The margin at ff_hot is 0.220 dB at -40 C, where Ron is least. The worst cases lie at an edge of the band, at 2.7 GHz when cold (tt and ff_hot) and at 3.5 GHz when hot (ss_cold and ss_hot).
 
-Outside the band, for information, no corner and no temperature passes 0.5 dB from 2 to 4.5 GHz. The largest figure is 0.423 dB at ff_hot, -40 C and 2.0 GHz.
+Outside the band, for information, no corner and no temperature passes 0.5 dB from 2 to 4.5 GHz. The largest figure is 0.313 dB at ff_hot, -40 C and 2.0 GHz.
 
 ## 4. Accuracy
 
-Each corner's second fit is at -40 C (at 85 C for ss_cold), where the error peaks. At tt the 85 C end is therefore extrapolated, and there the model reads 0.141 dB against 0.118 dB from the sparam bench on the extracted cells, 0.022 dB high. At the fitted temperatures of every corner the model is within 0.005 dB of the extracted attenuator (model/README.md, section 5).
+Each corner's second fit is at -40 C (at 85 C for ss_cold), where the error peaks. At tt the 85 C end is therefore extrapolated, and there the model reads 0.094 dB against 0.075 dB from the sparam bench on the extracted cells (`signoff sim signoff/crustep.toml sparam --corner tt --at temp=85 --samples 0` on commit 562e4da), 0.019 dB high. At the fitted temperatures of every corner the model is within 0.005 dB of the extracted attenuator (model/README.md, section 5).
