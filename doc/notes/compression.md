@@ -25,20 +25,22 @@ The gates of the on switches are excluded from the rating power. Each sits at th
 
 ## 2. Results on the extracted cells
 
-The figures below come from `make compression` on commit 980feaa, whose step resistors are PDK devices that carry their heads. Both corners ran on the four extracted cells with the fingers of every switch merged, the driver from its schematic, and took 12 min 22 s together. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
+The figures below come from `make compression` on commit 2691e36, with the metal-4 switched-T arms and the phase capacitors of the note on centring (section 6). Both corners ran on the four extracted cells with the fingers of every switch merged and the drawn driver, and took 433 s together. The probes of the bench sit inside the cells, and they resolve on the extracted cells because the merged extraction keeps the schematic's net names.
 
 | Figure | tt, 0000 | tt, 1111 | ff_hot, 0000 | ff_hot, 1111 |
 |---|---|---|---|---|
-| Small-signal gain at 0 dBm, source EMF to load (dB) | -8.124 | -19.438 | -8.234 | -19.305 |
-| Rating power (dBm) | 20.98 | 24.74 | 21.26 | 25.70 |
-| Switch that reaches 1.8 V first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
-| Gain change at the last step below the rating (dB) | -0.218 at 20 dBm | +0.219 at 24 dBm | -0.430 at 21 dBm | +0.290 at 25 dBm |
-| P1dB (dBm) | above 21.0, limited by the rating | above 24.7, limited by the rating | above 21.3, limited by the rating | above 25.7, limited by the rating |
-| Junction onset (dBm) | 16.5 | 18.7 | 14.1 | 17.1 |
+| Small-signal gain at 0 dBm, source EMF to load (dB) | -8.014 | -19.318 | -8.137 | -19.097 |
+| Rating power (dBm) | 21.47 | 25.46 | 21.96 | above 26.0, the end of the sweep |
+| Switch that reaches 1.8 V first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | none |
+| Gain change at the last step below the rating (dB) | -0.310 at 21 dBm | +0.248 at 25 dBm | -0.438 at 21 dBm | +0.340 at 26 dBm |
+| P1dB (dBm) | above 21.5, limited by the rating | above 25.5, limited by the rating | above 22.0, limited by the rating | above 26.0, the end of the sweep |
+| Junction onset (dBm) | 17.3 | 20.2 | 15.4 | 18.9 |
 | Switch whose p-well moves first | cell_6db/M3 | cell_6db/M1 | cell_6db/M3 | cell_6db/M1 |
-| Largest forward bias of any off-switch drain or source junction at the onset step (V) | 0.68 at 18 dBm (cell_0p75db/M2) | 0.65 at 19 dBm (cell_6db/M1) | 0.56 at 16 dBm (cell_0p75db/M2) | 0.54 at 18 dBm (cell_6db/M1) |
+| Largest forward bias of an off-switch junction at the onset step (V) | 0.65 at 18 dBm (cell_6db/M3) | 0.66 at 21 dBm (cell_6db/M1) | 0.52 at 16 dBm (cell_6db/M3) | 0.50 at 19 dBm (cell_6db/M1) |
 
-No state reaches a 1 dB move before the rating. State 0000 compresses, and the top switch of the 6 dB cell's shunt stack (M3) limits it. State 1111 expands, as the design review foresaw, because the off series stack of the 6 dB cell starts to conduct across the bridge. Its top switch (M1) limits it. The junctions of these two switches start to conduct 4.4 to 8.7 dB below the rating power, from +14.1 dBm at ff_hot in state 0000. The p-well to island junctions never conduct, because the islands sit at the supply. The least reverse bias over both runs was 0.35 V (tt, 1111, +25 dBm).
+No state reaches a 1 dB move before the rating. State 0000 compresses, and the top switch of the 6 dB cell's shunt stack (M3) limits it. State 1111 expands, as the design review foresaw, because the off series stack of the 6 dB cell starts to conduct across the bridge. Its top switch (M1) limits it at tt, and at ff_hot no switch reaches 1.8 V by +26 dBm, where the sweep ends. The junctions of these two switches start to conduct 4.1 to 6.5 dB below the rating power, from +15.4 dBm at ff_hot in state 0000. The p-well to island junctions never conduct, because the islands sit at the supply. The least reverse bias over both runs was 0.18 V (tt, 1111, +26 dBm).
+
+The earlier run on commit 980feaa, before the island-junction capacitors were dropped and the cells were redrawn, gave rating powers of 20.98 and 24.74 dBm at tt and 21.26 and 25.70 dBm at ff_hot, and junction onsets from +14.1 dBm.
 
 ## 3. Gate voltage of the on switches
 
@@ -46,12 +48,12 @@ The peak gate-to-channel voltage of the on switches, which section 1 leaves out 
 
 | Corner, state | At 0 dBm (V) | At the last step (V) |
 |---|---|---|
-| tt, 0000 | 1.812 | 1.899 at 21 dBm |
-| tt, 1111 | 1.808 | 1.949 at 25 dBm |
-| ff_hot, 0000 | 1.994 | 2.086 at 22 dBm |
+| tt, 0000 | 1.811 | 1.898 at 22 dBm |
+| tt, 1111 | 1.808 | 1.969 at 26 dBm |
+| ff_hot, 0000 | 1.993 | 2.093 at 22 dBm |
 | ff_hot, 1111 | 1.990 | 2.194 at 26 dBm |
 
-The carrier adds about 0.09 V in state 0000, and 0.14 to 0.2 V in state 1111, to the supply across the gate oxide of the on switches.
+The carrier adds about 0.09 to 0.10 V in state 0000, and 0.16 to 0.2 V in state 1111, to the supply across the gate oxide of the on switches.
 
 ## 4. Schematic at tt
 
