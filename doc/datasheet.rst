@@ -13,7 +13,7 @@ crustep 4-bit digital step attenuator
 
 crustep is a 4-bit digital step attenuator for the receive channel of an S-band beamformer core chip. It gives 0 to 11.25 dB in 0.75 dB steps from 2.7 to 3.5 GHz, on SKY130 at 1.62 to 1.98 V and -40 to 85 C, and draws no DC current in its RF path. Its main figure is the RMS attenuation error over all sixteen states, referred to the measured state 0000, untrimmed.
 
-The RF path is a cascade of four cells, each matched to 50 ohm in both of its states. The 6 dB and 3 dB cells are bridged T cells, and the 1.5 dB and 0.75 dB cells are switched T cells. A MIM capacitor across the shunt resistor of every cell compensates the phase of the attenuation state. The step resistors are groups of res_high_po segments, and the arms of the switched T cells are metal-1 resistors, so the PDK's models carry their contacts. Every switch is a floating-body nfet_01v8 in its own p-well over its own deep n-well island. Its gate, body and island are fed through res_xhigh_po resistors, so the junctions follow the RF swing and compression moves up. Every shunt arm is a stack of two switches. Every RF node sits at 0 V through 20 kohm, so the RF pins may be AC-coupled.
+The RF path is a cascade of four cells, each matched to 50 ohm in both of its states. The 6 dB and 3 dB cells are bridged T cells, and the 1.5 dB and 0.75 dB cells are switched T cells. A MIM capacitor across the shunt resistor of every cell compensates the phase of the attenuation state. The step resistors are groups of res_high_po segments, and the arms of the switched T cells are metal-4 resistors in the line's own metal, so the PDK's models carry their contacts and no via lies in series with an arm. Every switch is a floating-body nfet_01v8 in its own p-well over its own deep n-well island. Its gate, body and island are fed through res_xhigh_po resistors, so the junctions follow the RF swing and compression moves up. Every shunt arm is a stack of two switches. Every RF node sits at 0 V through 20 kohm, so the RF pins may be AC-coupled.
 
 The control word arrives on a serial bus. A serial-to-parallel converter (crustep_spi) holds it, and a driver of eight inverter pairs switches the gates between 0 V and VDD. SDO chains the bus on to a 5-bit phase shifter.
 
@@ -118,7 +118,7 @@ The timing of the bus is given in the following table.
    * - Attenuation within 0.2 dB of its final value
      - 100 ns after the rising LE
 
-The bus figures other than the last are the constraints under which the converter is timed by its flow (section 5.3). RST_N is asynchronous. Its recovery is timed, but its removal is not, so it must never be released while LE rises.
+The bus figures other than the last are the constraints under which the converter is timed by its flow (section 5.4). RST_N is asynchronous. Its recovery is timed, but its removal is not, so it must never be released while LE rises.
 
 4.2 Code table
 --------------
@@ -161,7 +161,7 @@ A bit at 1 asserts the attenuation of its cell. q drives the shunt line (sh) and
 5.1 Runs
 --------
 
-Every figure below names its netlist and one of the runs in the following table. Extracted means that the four RF cells are simulated from their own Magic extraction with the fingers of every switch merged, with the island diodes at the drawn areas. The driver is not drawn, so it runs from its schematic in every extracted run, and the converter runs as RTL through d_cosim.
+Every figure below names its netlist and one of the runs in the following table. Extracted means that the four RF cells are simulated from their own Magic extraction with the fingers of every switch merged and Magic's island-junction capacitors dropped, with the kit's island diodes at the drawn areas, and that the driver is simulated from signoff's extraction of its layout. The converter runs as RTL through d_cosim. No run simulates a cell from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -173,24 +173,30 @@ Every figure below names its netlist and one of the runs in the following table.
      - Netlists
    * - R1
      - ``signoff run signoff/crustep.toml``, SIGNOFF PASS
-     - 980feaa
-     - Extracted cells, driver schematic, converter RTL
+     - 2691e36
+     - Extracted cells and driver, converter RTL
    * - R2
      - ``make plots``, which runs ``signoff sim signoff/crustep.toml sparam --corner C --samples 0`` at each corner
-     - 980feaa
-     - Extracted cells, driver schematic
+     - 2691e36
+     - Extracted cells and driver
    * - R3
      - ``make compression``
-     - 980feaa
-     - Extracted cells, driver schematic
+     - 2691e36
+     - Extracted cells and driver
    * - R4
      - ``make sweep``
-     - 980feaa
+     - 562e4da
      - Model, fitted to each extracted cell alone
    * - R5
      - ``signoff run signoff/rf_core.toml``, SIGNOFF PASS
-     - 980feaa
-     - Drawn layout of rf_core
+     - 2691e36
+     - Drawn layout of rf_core, merged flat extraction
+   * - R6
+     - ``signoff run signoff/driver.toml``, SIGNOFF PASS
+     - 562e4da
+     - Drawn layout of the driver, extracted, each line into its cell's merged extraction
+
+Commits 562e4da and 2691e36 draw the same cells and driver. The later one changes the driver's bench and the documents.
 
 5.2 Results
 -----------
@@ -212,16 +218,16 @@ The results at every corner are given in the following table, with the specifica
      - Run
    * - RMS attenuation error, 16 states, worst over 2.7 to 3.5 GHz
      - 0.5
-     - 0.089
-     - 0.120
-     - 0.202
+     - 0.064
+     - 0.115
+     - 0.124
      - 0.197
      - dB
      - Extracted
      - R1
    * - RMS attenuation error, 20 mismatch samples at tt, worst sample
      - 0.5
-     - 0.120
+     - 0.096
      -
      -
      -
@@ -230,37 +236,37 @@ The results at every corner are given in the following table, with the specifica
      - R1
    * - RMS phase error, 16 states, worst over the band
      - 7
-     - 4.14
-     - 3.58
-     - 3.75
-     - 4.80
+     - 1.25
+     - 1.23
+     - 1.40
+     - 2.10
      - deg
      - Extracted
      - R1
    * - Insertion loss, state 0000, 3.5 GHz
      - 7
-     - 2.24
-     - 2.29
-     - 2.75
-     - 2.34
+     - 2.10
+     - 2.14
+     - 2.59
+     - 2.22
      - dB
      - Extracted
      - R1
    * - Worst S11, all states, band
      - -10
-     - -11.23
-     - -10.81
-     - -10.75
-     - -11.83
+     - -12.07
+     - -11.53
+     - -11.30
+     - -12.74
      - dB
      - Extracted
      - R1
    * - Worst S22, all states, band
      - -10
-     - -11.45
-     - -11.00
-     - -11.08
-     - -12.00
+     - -12.27
+     - -11.73
+     - -11.70
+     - -12.89
      - dB
      - Extracted
      - R1
@@ -285,18 +291,18 @@ The results at every corner are given in the following table, with the specifica
    * - Attenuation error 100 ns after LE, worst transition
      - 0.2
      - 0.0002
-     - 0.0000
-     - 0.0004
      - 0.0001
+     - 0.0002
+     - 0.0002
      - dB
      - Extracted
      - R1
    * - Worst step error of the codes loaded over the bus, 3.1 GHz
      - 0.375
-     - 0.069
-     - 0.205
-     - 0.199
-     - 0.216
+     - 0.059
+     - 0.155
+     - 0.210
+     - 0.285
      - dB
      - Extracted
      - R1
@@ -309,32 +315,88 @@ The results at every corner are given in the following table, with the specifica
      - uA
      - Extracted
      - R1
-   * - Model against the extracted core, 16 states, 3.1 GHz
+   * - Model against rf_core extracted whole, 16 states, 3.1 GHz
      - 0.2
-     - 0.0016
-     - 0.0016
-     - 0.0029
-     - 0.0027
+     - 0.0014
+     - 0.0014
+     - 0.0035
+     - 0.0025
      - dB
      - Model
      - R1
    * - RMS attenuation error of the model, band and -40 to 85 C
      - 0.5
-     - 0.210
-     - 0.197
-     - 0.197
-     - 0.347
+     - 0.191
+     - 0.123
+     - 0.123
+     - 0.280
      - dB
      - Model
      - R1
 
-The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.15 dB at most, so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.072 to 0.120 dB. The static current is held at tt only, as the specification states it.
+The compression sweep of the sign-off run ends at +18 dBm, where the gain has moved by 0.14 dB at most (ff_hot, 0000), so its P1dB is a lower bound. Section 7 carries the sweep further. The specification's stretch rows (RMS attenuation error of 0.3 dB or less, and input P1dB of +14 dBm or more) are met at every corner. The mismatch samples range from 0.024 to 0.096 dB. The static current is held at tt only, as the specification states it.
 
-The extracted cells count the junctions of every island twice, once as Magic's linear well capacitance and once as the kit's diodes, so the match, phase and loss figures are pessimistic. The model's RMS error at ff_hot has its worst at -40 C, which that corner's process and supply reach only outside the locked corners, and it is 0.153 dB inside the limit there.
+Each island junction is counted once, by the kit's pw2dn and ps2dn diodes, because the merge drops the linear capacitors that Magic extracts for the same junctions (design notes on island capacitance). The model's RMS error at ff_hot has its worst at -40 C, which that corner's process and supply reach only outside the locked corners, and it is 0.220 dB inside the limit there.
 
-Every step resistor is a PDK device whose model carries its contact heads, so the heads are in every figure. The metal of the branches beyond the drawn straps is not extracted, and it is estimated in the design notes on wiring resistance. Outside the locked corners, the crossings of benches/crossings.toml (ff and ss at the other supply and temperature ends, and ff at -40 C and 1.98 V with the resistors high) give at most 0.445 dB of RMS attenuation error on the extracted cells (``make crossings`` on commit 980feaa, design notes on the crossing corners).
+Two design aims beyond the specification are held in CI by goal bounds of signoff/crustep.toml: an RMS phase variation of 3 deg or less and an RMS attenuation error of 0.2 dB or less at every locked corner. Run R1 met both (2.10 deg and 0.197 dB at worst, both at ff_hot). The aim of -13 dB for S11 and S22 is not met, and the worst is -11.30 dB (design notes on the match, section 5).
 
-5.3 Converter
+Every step resistor is a PDK device whose model carries its contact heads, so the heads are in every figure, and the switched-T arms are metal-4 straps that join the line with no via in series. The via cuts of the bridged-T landings and the head straps are not extracted, and they are estimated in the design notes on wiring resistance. Outside the locked corners, the crossings of benches/crossings.toml (ff and ss at the other supply and temperature ends, and ff at -40 C and 1.98 V with the resistors high, and ss at 85 C and 1.62 V with them low) give at most 0.465 dB of RMS attenuation error and 2.93 deg of RMS phase variation on the extracted cells (``make crossings`` on commit 562e4da, design notes on the crossing corners).
+
+5.3 Gate driver
+---------------
+
+The driver is signed off alone in run R6, with each of its eight lines driving its own cell's merged extraction between 50 ohm terminations and inputs with 200 ps edges. Its figures are given in the following table. Only the line edge is a row. The static current is printed and judged by no row, because the specification holds static current at tt only and the driver's subthreshold leakage grows by three decades at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+   * - Worst 10 to 90% time of the eight lines, both edges
+     - 10
+     - 0.071
+     - 0.088
+     - 0.096
+     - 0.067
+     - ns
+   * - Input to line at half swing, worst
+     -
+     - 0.18
+     - 0.26
+     - 0.23
+     - 0.15
+     - ns
+   * - Skew of each bit's sh and se lines, worst
+     -
+     - 59
+     - 94
+     - 65
+     - 51
+     - ps
+   * - Input to the last switch gate within 10% of its new level
+     -
+     - 10.5
+     - 11.8
+     - 11.8
+     - 9.1
+     - ns
+   * - Static current of the driver alone
+     -
+     - 6.8
+     - 0.04
+     - 14
+     - 2313
+     - nA
+
+The limit of 10 ns is the share of the settling budget that each time constant takes. The gates themselves settle through their own gate resistors, which the settling row of section 5.2 covers.
+
+5.4 Converter
 -------------
 
 The converter is judged by its RTL testbench, an Icarus reset test and the OpenROAD flow on sky130_fd_sc_hd, which no RF corner bears on. Its results from run R1 are given in the following table.
@@ -399,27 +461,27 @@ Run R3 carries the stepped 3.1 GHz carrier past +18 dBm in 1 dB steps, in states
      - ff_hot, 0000
      - ff_hot, 1111
    * - Power at which a switch reaches 1.8 V (dBm)
-     - 21.0
-     - 24.7
-     - 21.3
-     - 25.7
+     - 21.5
+     - 25.5
+     - 22.0
+     - >26.0
    * - Input P1dB (dBm)
-     - >21.0
-     - >24.7
-     - >21.3
-     - >25.7
+     - >21.5
+     - >25.5
+     - >22.0
+     - >26.0
    * - Gain change at the last power below the rating (dB)
-     - -0.22
-     - +0.22
-     - -0.43
-     - +0.29
+     - -0.31
+     - +0.25
+     - -0.44
+     - +0.34
    * - Off-switch junctions start to conduct (dBm)
-     - 16.5
-     - 18.7
-     - 14.1
-     - 17.1
+     - 17.3
+     - 20.2
+     - 15.4
+     - 18.9
 
-No state moves by 1 dB below the rating, so every P1dB is a bound set by the devices' rating. State 0000 compresses, and the top switch of the 6 dB shunt stack reaches 1.8 V first. State 1111 expands, because the off series stack of the 6 dB cell starts to conduct across its bridge, and its top switch reaches 1.8 V first. The junction onset is where the mean level of the p-well of an off switch has moved by 10 mV, which takes a DC current rectified by its junctions. The gates of the on switches carry the supply plus up to 0.2 V of carrier and are not counted in the rating. The definitions, the schematic comparison and the gate voltages are in the design notes on compression.
+No state moves by 1 dB below the rating, so every P1dB is a bound, set by the devices' rating or, in state 1111 at ff_hot, by the end of the sweep at +26 dBm, where no switch has reached 1.8 V. State 0000 compresses, and the top switch of the 6 dB shunt stack reaches 1.8 V first. State 1111 expands, because the off series stack of the 6 dB cell starts to conduct across its bridge, and its top switch reaches 1.8 V first at tt. The junction onset is where the mean level of the p-well of an off switch has moved by 10 mV, which takes a DC current rectified by its junctions. The gates of the on switches carry the supply plus up to 0.2 V of carrier and are not counted in the rating. The definitions, the schematic comparison and the gate voltages are in the design notes on compression.
 
 .. image:: compression.png
    :width: 90%
@@ -429,7 +491,7 @@ Gain change from 0 dBm and the peak switch voltage against input power (doc/comp
 8. Model
 ========
 
-A Verilog-A model (model/crustep.va), compiled by OpenVAF, writes each cell as its branch equations. A bridged-T cell has its two arms, the bridge and the shunt resistor with its phase capacitor, and a switched-T cell its two series arms and the shunt resistor with its capacitor. The series switch is an on resistance or an off capacitance, with its drain and source junction capacitance to a body node that returns to ground through the body resistance. The shunt stack is an on resistance or an off capacitance, and each port carries its own capacitance. Every parameter is fitted at each corner to the extracted cell alone, in both states and at two temperatures, which set its first-order temperature coefficient. The model is compared with the transistor-level cascade at 3.1 GHz, and it carries the fine sweep from 2 to 4.5 GHz in 20 MHz steps and from -40 to 85 C in 5 C steps.
+A Verilog-A model (model/crustep.va), compiled by OpenVAF, writes each cell as its branch equations. A bridged-T cell has its two arms, the bridge and the shunt resistor with its phase capacitor, and a switched-T cell its two series arms and the shunt resistor with its capacitor. The series switch is an on resistance or an off capacitance, with its drain and source junction capacitance to a body node that returns to ground through the body resistance. The shunt stack is an on resistance or an off capacitance, and each port carries its own capacitance. Every parameter is fitted at each corner to the extracted cell alone, in both states and at two temperatures, which set its first-order temperature coefficient. The model is compared at 3.1 GHz with rf_core extracted whole, which carries the line between the cells and their coupling, and the cascade of the four cells is printed beside it for diagnosis. It carries the fine sweep from 2 to 4.5 GHz in 20 MHz steps and from -40 to 85 C in 5 C steps.
 
 The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz (run R4, model) is given in the following table.
 
@@ -443,17 +505,17 @@ The worst RMS attenuation error of the sweep over 2.7 to 3.5 GHz (run R4, model)
      - ss_hot
      - ff_hot
    * - Worst RMS attenuation error over the band (dB)
-     - 0.210
-     - 0.197
-     - 0.197
-     - 0.347
+     - 0.191
+     - 0.123
+     - 0.123
+     - 0.280
    * - At temperature (C)
      - -40
      - 85
      - 85
      - -40
 
-The sweep runs at each corner's process and supply. Each corner reaches its worst at an edge of the band and of the temperature range, at 2.7 GHz when cold (tt and ff_hot, where Ron is least) and at 3.5 GHz when hot (ss_cold and ss_hot), and ff_hot is 0.153 dB inside the limit. Each corner is fitted at its own temperature and at -40 C (ss_cold at 85 C), so every worst case is fitted. At tt the 85 C end is extrapolated, and there the model reads 0.022 dB above the extracted cells (design notes on the model sweep).
+The sweep runs at each corner's process and supply. Each corner reaches its worst at an edge of the band and of the temperature range, at 2.7 GHz when cold (tt and ff_hot, where Ron is least) and at 3.5 GHz when hot (ss_cold and ss_hot), and ff_hot is 0.220 dB inside the limit. Each corner is fitted at its own temperature and at -40 C (ss_cold at 85 C), so every worst case is fitted. At tt the 85 C end is extrapolated, and there the model reads 0.019 dB above the extracted cells (design notes on the model sweep).
 
 .. image:: model_sweep.png
    :width: 90%
@@ -463,12 +525,12 @@ Worst RMS attenuation error over the band against temperature at each corner's p
 9. Layout
 =========
 
-The RF core (rf_core) is drawn in Magic. Run R5 found no DRC error in Magic's full rules or the PDK's KLayout deck, and an LVS match in netgen of 92 devices and 41 ports, and its own row, the RMS attenuation error of the core alone between 50 ohm ports, held at every corner. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 153.6 by 139.7 um over all layers (21,456 um2). The pads and the driver and converter are not drawn.
+The RF core (rf_core) and the gate driver are drawn in Magic. Run R5 found no DRC error in Magic's full rules or the PDK's KLayout deck in rf_core, an LVS match in netgen of 96 devices and 41 ports, and its own row, the RMS attenuation error of the core alone between 50 ohm ports (0.079 to 0.169 dB), held at every corner. Run R6 found the same for the driver, with 32 devices and 18 ports. The cells sit in signal order on one straight RF line in metal 4 and metal 5, and every switch has its own p-well in its own deep n-well island with its n-well ring and its gate, body and island resistors beside it. The core measures 153.5 by 208.1 um over all layers (31,943 um2), and its height is set by the metal-4 arms of the switched-T cells. The driver measures 53.9 by 15.6 um, with its eight inverter pairs in the order of rf_core's gate-line pins. The pads and the converter are not drawn, and neither is the routing between the driver and rf_core.
 
 .. image:: rf_core.png
    :width: 90%
 
-Metal layers and deep n-well of rf_core (doc/rf_core.png, made by scripts/layout_png.py from build/layout/rf_core.gds of commit 980feaa through make plots, drawn layout).
+Metal layers and deep n-well of rf_core (doc/rf_core.png, made by scripts/layout_png.py from build/layout/rf_core.gds of commit 2691e36 through make plots, drawn layout).
 
 The drawn cells are listed in the following table, with the bounding box of each cell over all layers, the width of its switches and its step resistors. Every step resistor is a PDK device whose model carries its contact heads.
 
@@ -483,16 +545,16 @@ The drawn cells are listed in the following table, with the bounding box of each
    * - cell_6db
      - 52.1 x 83.9
      - Series 2 x 255, shunt 2 x 165
-     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 2 x 0.93 um, shunt 3 x 0.74 um
+     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 2 x 0.88 um, shunt 3 x 0.74 um
    * - cell_3db
-     - 42.9 x 70.3
+     - 42.8 x 72.3
      - Series 240, shunt 210 and 135
-     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 5 x 0.94 um, shunt 2 x 2.26 um
+     - res_high_po_5p73 groups: arms 3 x 1.32 um, bridge 5 x 0.82 um, shunt 2 x 2.26 um
    * - cell_1p5db
-     - 25.7 x 132.4
+     - 25.7 x 200.8
      - Series 210, shunt 85 and 75
-     - Arms res_generic_m1, 1 x 36.20 um. Shunt res_high_po_5p73, 2.12 um
+     - Arms res_generic_m4, 1 x 96.10 um. Shunt res_high_po_5p73, 2.40 um
    * - cell_0p75db
-     - 23.8 x 115.6
+     - 23.8 x 154.5
      - Series 165, shunt 45 and 45
-     - Arms res_generic_m1, 1 x 20.24 um. Shunt res_high_po_5p73, 4.67 um
+     - Arms res_generic_m4, 1 x 52.24 um. Shunt res_high_po_5p73, 5.28 um
