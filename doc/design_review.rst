@@ -173,3 +173,67 @@ The third review read the netlists and the sixteen Touchstone files of the first
      - Kept. The 52% target was set so that P1dB holds +12 dBm at ff_hot. On the extracted cells the worst off-switch Vgs at +10 dBm is 0.271 V, the junctions start to conduct at +14.1 dBm at the earliest, and the devices' rating, not compression, ends the sweep above +21.0 dBm.
      - make stress on commit 980feaa (extracted cells), make compression. doc/notes/compression.md.
 
+4. Fourth review
+================
+
+The fourth review read the drawn and extracted core, its sign-off runs and the plan for drawing the driver. R14 to R19 are its findings on the core, and R24 its finding on the driver's own row. R25 to R27 were found while the repairs and the design aims were carried out. Each row names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Each landing of RA1, RA2 and RB in cell_6db held one via4 cut over 9 via3, 9 via2 and 16 via1 (about 1.4 ohm), and the in port changed from metal 4 to metal 5 through two via4 cuts. None of it was in a netlist. Added to copies of the merged netlists it moved the RMS attenuation error from 0.089 to 0.169 dB at tt and from 0.445 to 0.526 dB at ff, -40 C, 1.98 V, resistors high.
+     - High
+     - Every landing of a step resistor covers its whole head strap, with at least four via4 cuts where it reaches metal 5, and each port change has six. The metal between the heads and their node is drawn as kit metal resistors (RWI, RWO, RWA) in the schematic and the layout. The cuts are estimated at 0.04 to 0.21 ohm a landing. RB of both bridged-T cells was centred again.
+     - tests/landings.test on the cut counts that the layout scripts print. `make crossings` on commit 562e4da, every crossing at or below 0.465 dB. doc/notes/wiring_resistance.md (section 4) and doc/notes/crossings.md.
+   * - R15
+     - Magic's linear pw-dnw and dnw-vss capacitors (213, 149, 108 and 85 fF a cell) stood beside the kit's diodes. Removing them moved the RMS attenuation error at tt from 0.089 to 0.126 dB, so the double count hid part of the main figure, and understated the match by about 0.9 dB.
+     - High
+     - scripts/merge_fingers.tcl drops exactly those capacitors from every merged cell and from rf_core's flat extraction, lists them at the head of the netlist, and stops when an island's pair is missing. signoff/rf_core.toml simulates the merged flat netlist, which keeps 68% of Magic's capacitance.
+     - tests/fingers.test (dropped capacitors by node pair, near misses kept). Every row re-run on the merged netlists. doc/notes/island_capacitance.md.
+   * - R16
+     - The model bench compared the model with the cascade of the same four cells that it was fitted to, so model_error_db (0.0016 dB at tt) was close to the fit residual.
+     - Medium
+     - model_error_db compares the model with rf_core extracted whole (the netlist of R15) at every corner, and cascade_error_db prints the cells' cascade beside it.
+     - Row model_agreement. The fault bridge_resistor, still caught. tests/model.test.
+   * - R17
+     - The pending row on the resistance extraction left out the landings of R14. Magic's DRC was off at the end of some layout scripts, so an undersized via could pass unseen while drawing.
+     - Medium
+     - The pending row lists every piece of metal in no netlist with its estimate. make partial-rc extracts the drawn cells with Magic's extresist once the metal-resistor bodies are erased, which avoids both triggers of its crash (the device line of a kit metal resistor, and a net with two port labels), and gives the arm landings of the switched-T cells at 0.34 to 0.38 ohm as an upper bound against 0.07 ohm by hand. The switched-T arms were then redrawn in metal 4, the line's own metal, so that no via is in series with them, and make partial-rc gives at most 0.054 ohm of line and 0.035 ohm of turn in series with an arm. Every layout script ends with Magic's DRC on and prints its count.
+     - signoff/pending. doc/notes/wiring_resistance.md (sections 5 and 6). tests/partial_rc.test.
+   * - R18
+     - benches/idle.sp kept only the largest positive current, so a reversed current read 0.0. The stress figures took the bottom shunt device's source as ideal ground and M1's drain as rfin. tests/flow.test case flow-3.5 passed on any error. rtl/cosim.mk wrote the d_cosim library's absolute path, so a converter fault in a copy of the project would run the unpatched library.
+     - Low
+     - scripts/idle_figures.tcl prints the signed current of largest magnitude. The stress bench probes the strap nets. flow-3.5 matches its message. The model card names the library relative to the run folder, and the settling figures fail when the codes do not load.
+     - tests/idle.test, tests/stress.test, tests/flow.test, tests/figures.test (figures-2.3), and the note in rtl/cosim.mk.
+   * - R19
+     - The README's layout table gave the cell sizes of an earlier drawing.
+     - Low
+     - The table is printed from the GDS by scripts/layout_table.py (make layout-table), with the run named.
+     - Reading at review.
+   * - R24
+     - A static-current row on the driver alone fails at ff_hot, where it draws microamperes against nanoamperes at tt.
+     - Medium
+     - The driver is drawn (layout/driver.tcl) and signed off alone in signoff/driver.toml with the row line_edge, the worst 10 to 90% time of its eight lines into their cells, against the 10 ns that the settling budget gives each time constant. Its static current is printed and given in the datasheet, and judged by no row.
+     - signoff/driver.toml at every locked corner. `signoff run signoff/driver.toml` on commit 562e4da, 0.067 to 0.096 ns.
+   * - R25
+     - With the larger phase capacitors the worst crossing (ff, -40 C, 1.98 V, resistors high) rose to 0.478 dB, and the partial resistance extraction showed that the metal-1 arms of the switched-T cells landed on the line through 0.07 to 0.37 ohm that no netlist carried. With the upper bound added, the same crossing read 0.4985 dB on the earlier cells.
+     - High
+     - The switched-T arms are metal-4 straps that abut the line, the bridged-T CPH was reduced and the switched-T Cph enlarged, and the bridges and arms were centred again. The crossing reads 0.465 dB. The aim of 0.4 dB at the crossings is missed, because code 1111 spans 1.35 dB over them, about 0.96 dB from the switches' Ron.
+     - `make crossings` on commit 562e4da. doc/notes/centring.md (sections 5 and 6), doc/notes/wiring_resistance.md (section 6), signoff/pending (aim_crossing_error).
+   * - R26
+     - The aim of -13 dB for S11 and S22 is missed. State 0000 at 3.5 GHz looks like about 0.5 pF of shunt capacitance with the Ron of four on switches, and even with no series island ss_hot reaches only -13.06 dB.
+     - Medium
+     - None in this architecture: narrower switches trade Ron for capacitance almost one for one at ss_hot. The attempts and the best figure (-11.30 dB at ss_hot on the present design) are recorded, and the specification's -10 dB holds with 1.30 dB to spare.
+     - Rows s11 and s22. doc/notes/match.md (section 5), signoff/pending (aim_match).
+   * - R27
+     - The driver's own bench, loaded with the redrawn cells, stopped at ss_hot with "timestep too small": its operating point had settled with the middle node of cell_3db's shunt stack at 61 V, the res_xhigh_po trap that the whole-circuit benches already guard against.
+     - Medium
+     - The driver bench starts the cells' T and stack nodes at 0 V and checks its operating point, as the other benches do.
+     - `signoff run signoff/driver.toml` at every locked corner.
