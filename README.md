@@ -74,10 +74,12 @@ The following commands build and check the design from the repository root.
 | Command | Action |
 |---|---|
 | `make` | Netlists the xschem leaves, builds the converter's co-simulation library, draws the layouts, merges the extracted cells and prints the typical S-parameter results |
-| `make layout` | Runs the Magic scripts of the four cells and rf_core into build/layout |
-| `make merged` | Extracts each drawn cell with `signoff extract` and merges the fingers of its switches into build/merged |
+| `make layout` | Runs the Magic scripts of the four cells, rf_core and the driver into build/layout |
+| `make merged` | Extracts each drawn cell and rf_core whole with `signoff extract`, merges the fingers of its switches and drops Magic's island-junction capacitors, into build/merged |
+| `make layout-table` | Prints the size of every drawn block from its GDS, for the table of section 3 |
 | `make test` | Runs the tcltest suite and `signoff run` on every configuration in signoff/ |
 | `make stress` | Prints the peak Vgs, Vbs and stack split of every off switch at +10 dBm, at tt and ff_hot, on the extracted cells |
+| `make partial-rc` | Extracts the metal resistance of the drawn cells with Magic's extresist, the metal-resistor bodies erased, and prints the resistances between their ends, outside CI (doc/notes/wiring_resistance.md) |
 | `make crossings` | Runs the sparam, idle and settling benches at the crossing corners of benches/crossings.toml, outside CI |
 | `make model` | Compiles model/crustep.va with OpenVAF into build/model (the model bench compiles its own copy) |
 | `make sweep` | Fits the model at every corner and sweeps it over 2 to 4.5 GHz and -40 to 85 C, outside CI (doc/notes/sweep.md) |
@@ -101,23 +103,24 @@ The converter shifts SDI in on the rising edge of SCLK, most significant bit fir
 
 ## 6. Benches
 
-Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. The model, logic and flow benches are commands (model/model_bench.tcl, rtl/tb_logic.tcl, flow/run.tcl), and scripts/sparam_crosscheck.py recomputes the sparam bench's RMS errors from the same Touchstone files with scikit-rf and fails the run when they differ from the Tcl figures by more than 0.001. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, keeping every capacitor. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
+Each bench is a plain ngspice deck in benches/, and a Tcl script in scripts/ reduces its output where a figure needs more than `meas`. The model, logic and flow benches are commands (model/model_bench.tcl, rtl/tb_logic.tcl, flow/run.tcl), and scripts/sparam_crosscheck.py recomputes the sparam bench's RMS errors from the same Touchstone files with scikit-rf and fails the run when they differ from the Tcl figures by more than 0.001. signoff/crustep.toml points signoff at the project's own extraction of each drawn cell, made by `make merged`: `signoff extract` runs the LVS match and writes Magic's netlist, and scripts/merge_fingers.tcl writes the fingers of each switch back as one device with nf set, drops Magic's linear capacitors of both island junctions, which the kit's diodes in crustep_rf model, and keeps every other capacitor (doc/notes/island_capacitance.md). rf_core's flat extraction is merged the same way for signoff/rf_core.toml and the model bench. The driver is simulated from signoff's own extraction of its layout. Magic's netlist has one device a finger, and the settling bench alone took 1018 s at tt on it with three cells drawn (doc/notes/extraction_time.md).
 
-The run times below are from `signoff sim signoff/crustep.toml BENCH --corner tt` on commit 980feaa, one bench after another on the extracted cells. The schematic times are from the same command on commit fe34d44, before the core was drawn.
+The run times below are from `signoff sim CONFIG BENCH --corner tt` on commit e1a4151, one bench after another on the extracted cells and driver, with the machine otherwise idle. The schematic times are from the same command on commit fe34d44, before the core was drawn.
 
 | Bench | Content | Extracted | Schematic |
 |---|---|---|---|
-| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 41 s | 9 s |
-| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 304 s | 107 s |
-| function | Eight codes loaded through the co-simulated converter, 970 ns | 300 s | 148 s |
-| settling | 0000 to 1111 and back through the converter, 602 ns | 163 s | 91 s |
-| idle | Supply current from a transient, 0000 and 1111 | 14 s | 2 s |
-| core_sparam | rf_core alone between 50 ohm ports, 16 states (`signoff sim signoff/rf_core.toml core_sparam --corner tt`, flat extraction of the whole core) | 25 s | |
-| model | Each cell alone in both states at two temperatures, the fit, the model against the core, and the model's sweep | 23 s | |
+| sparam | 16 states, 41 points, Touchstone files, and 20 mismatch samples | 20 s | 9 s |
+| compression | Stepped 3.1 GHz carrier, 8 powers to +18 dBm, 50 ns each, states 0000 and 1111 | 159 s | 107 s |
+| function | Eight codes loaded through the co-simulated converter, 970 ns | 229 s | 148 s |
+| settling | 0000 to 1111 and back through the converter, 602 ns | 134 s | 91 s |
+| idle | Supply current from a transient, 0000 and 1111 | 9 s | 2 s |
+| model | Each cell alone in both states at two temperatures, the fit, the model against rf_core extracted whole, and the model's sweep | 19 s | |
+| core_sparam | rf_core alone between 50 ohm ports, 16 states (signoff/rf_core.toml, merged flat extraction of the whole core) | 7 s | |
+| driver_lines | The driver's eight lines into their cells, 420 ns (signoff/driver.toml) | 5 s | |
 | logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
 | flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
-The whole sign-off run of signoff/crustep.toml took 507 s on 8 cores on commit 980feaa, faults included, and that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 44 s on the same commit. The clean-clone run of .ci/run on commit 1dde04c, with an empty HOME, took 669 s in all on 8 cores (660 s for the build and `make test`, both sign-off runs included, each ending SIGNOFF PASS), against the 30-minute aim, and left the checkout clean.
+The whole sign-off run of signoff/crustep.toml took 378 s on 8 cores on commit 2691e36, faults included, that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 17 s on the same commit, and that of signoff/driver.toml 7 s on commit 562e4da.
 
 ## 7. Repository
 
@@ -126,13 +129,13 @@ The repository is laid out as follows.
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells and the xschemrc that points at the PDK |
-| layout/ | Magic scripts of the cells and rf_core, and the extraction set-up of make merged |
+| layout/ | Magic scripts of the cells, rf_core and the driver, and the extraction set-up of make merged |
 | spice/ | rf_core, crustep_rf, crustep, pads and the converter's co-simulation wrapper |
 | rtl/ | Converter, its d_cosim wrapper, the make fragment that builds the library, the converter's testbench and reset test |
 | model/ | Verilog-A model, its fit and bench, and its sweep |
 | flow/ | OpenROAD flow of the converter, its constraints and final timing |
 | benches/ | ngspice decks and their shared parts |
-| scripts/ | Tcl measurement procedures, figure scripts, the finger merge, the scikit-rf cross-check and the plot scripts |
+| scripts/ | Tcl measurement procedures, figure scripts, the finger merge, the partial resistance extraction, the scikit-rf cross-check, the layout table and the plot scripts |
 | tests/ | tcltest files, their inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | Sign-off configurations (crustep, rf_core), the locked limits and the pending list |
+| signoff/ | Sign-off configurations (crustep, rf_core, driver), the locked limits and the pending list |
 | doc/ | Datasheet and its plots, design review table and design notes |
