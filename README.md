@@ -120,7 +120,7 @@ The run times below are from `signoff sim CONFIG BENCH --corner tt` on commit e1
 | logic | Converter bench and reset test in Icarus, no corner (commit ffe61a4) | 1 s | |
 | flow | Converter through the OpenROAD flow and the final timing at two corners, no corner, two cores (commit ffe61a4) | 107 s | |
 
-The whole sign-off run of signoff/crustep.toml took 378 s on 8 cores on commit 2691e36, faults included, that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 17 s on the same commit, and that of signoff/driver.toml 7 s on commit 562e4da.
+The whole sign-off run of signoff/crustep.toml took 378 s on 8 cores on commit 2691e36, faults included, that of signoff/rf_core.toml (DRC, LVS, extraction, its row and its fault) 17 s on the same commit, and that of signoff/driver.toml 7 s on commit 562e4da. The clean-clone run of .ci/run on commit 7d67044, with an empty HOME, took 562 s in all on 8 cores (555 s for the build and `make test`, the three sign-off runs included, each ending SIGNOFF PASS, and 271 tcltest cases passed), against the 20-minute aim, and left the checkout clean.
 
 ## 7. Repository
 
