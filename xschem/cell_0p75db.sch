@@ -88,7 +88,7 @@ C {lab_pin.sym} -60 -110 0 1 {name=l14 sig_type=std_logic lab=arm}
 T {Cph: 68 fF. Gives the attenuation
 state the lag that the off stack
 gives the reference state, and a little
-more to offset the larger cells' lead.} -80 -85 0 0 0.2 0.2 {}
+more to offset the larger cells' phase advance.} -80 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=M2
 L=0.15
 W=45

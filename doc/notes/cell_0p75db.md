@@ -70,6 +70,6 @@ The sizes and island figures above are those of the first cut on the schematic. 
 
 ## 6. Phase capacitor
 
-Cph was enlarged to 3.21 by 8.02 um (54 fF), more than the lead of code 0001 alone needs, so that it offsets part of the lead of the bridged-T bits, and R2 was lengthened to 5.28 um (372.3 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, as in cell_1p5db, and grows downwards. The cell measures 23.80 by 120.45 um.
+Cph was enlarged to 3.21 by 8.02 um (54 fF), more than the phase advance of code 0001 alone needs, so that it offsets part of the phase advance of the bridged-T bits, and R2 was lengthened to 5.28 um (372.3 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, as in cell_1p5db, and grows downwards. The cell measures 23.80 by 120.45 um.
 
 The arms are now drawn in metal 4 (res_generic_m4, 1 by 52.24 um, 2.49 ohm at 27 C) as in cell_1p5db, and Cph was enlarged to 3.21 by 10.03 um (68 fF) (notes on wiring resistance, section 6, and on centring, section 6). The cell measures 23.80 by 154.46 um.

@@ -77,6 +77,6 @@ The sizes and island figures above are those of the first cut on the schematic. 
 
 ## 7. Phase capacitor
 
-Cph was enlarged to 4.01 by 10.02 um (84 fF), more than the lead of code 0010 alone needs, so that it offsets part of the lead of the bridged-T bits, and R2 was lengthened to 2.40 um (208.9 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, because a wider plate reaches the arm lane of M2, and grows downwards. The cell measures 25.72 by 138.41 um.
+Cph was enlarged to 4.01 by 10.02 um (84 fF), more than the phase advance of code 0010 alone needs, so that it offsets part of the phase advance of the bridged-T bits, and R2 was lengthened to 2.40 um (208.9 ohm at 27 C) to take out the loss that Cph adds (note on centring, section 5). Cph keeps its width, because a wider plate reaches the arm lane of M2, and grows downwards. The cell measures 25.72 by 138.41 um.
 
-The arms are now drawn in metal 4 (res_generic_m4, 1 by 96.10 um, 4.59 ohm at 27 C) and abut the line, so no via lies in series with them, and the T node is a metal-4 bar with a via stack down to R2 and Cph (note on wiring resistance, section 6). Cph was enlarged to 4.01 by 12.53 um (104 fF) to offset the lead that the bridged-T cells regained with less CPH (note on centring, section 6). The cell measures 25.72 by 200.82 um.
+The arms are now drawn in metal 4 (res_generic_m4, 1 by 96.10 um, 4.59 ohm at 27 C) and abut the line, so no via lies in series with them, and the T node is a metal-4 bar with a via stack down to R2 and Cph (note on wiring resistance, section 6). Cph was enlarged to 4.01 by 12.53 um (104 fF) to offset the phase advance that the bridged-T cells regained with less CPH (note on centring, section 6). The cell measures 25.72 by 200.82 um.

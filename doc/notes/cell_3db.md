@@ -61,6 +61,6 @@ The middle of the in route is drawn as res_generic_m5 with the rm5 marker, RWI (
 
 ## 6. Phase capacitor
 
-CPH was enlarged to 9.32 um square (177 fF) to remove most of the lead of code 0100 over the 0000 reference, and RB was shortened to five segments of 0.78 um (23.4 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). RWA becomes 2.69 by 6.61 um (0.11 ohm), the landings keep their cut counts, and the cell measures 42.77 by 73.07 um.
+CPH was enlarged to 9.32 um square (177 fF) to remove most of the phase advance of code 0100 over the 0000 reference, and RB was shortened to five segments of 0.78 um (23.4 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). RWA becomes 2.69 by 6.61 um (0.11 ohm), the landings keep their cut counts, and the cell measures 42.77 by 73.07 um.
 
 CPH was reduced to 8.59 um square (150 fF) to narrow the step spread between the crossing corners, and RB was lengthened to five segments of 0.82 um (23.9 ohm at 27 C) on the extracted cascade (note on centring, section 6). RWA becomes 2.73 by 5.88 um (0.10 ohm), and the cell measures 42.81 by 72.34 um.

@@ -65,6 +65,6 @@ The metal-5 plates between the heads and the line are drawn as res_generic_m5 wi
 
 ## 7. Phase capacitor
 
-CPH was enlarged to 13.31 um square (358 fF) to remove most of the lead of code 1000 over the 0000 reference, and RB was shortened to two segments of 0.83 um (59.9 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). At its new height CPH would cover the top landing of RS, so it moves left of M1 far enough to keep 1.5 um from that landing (capm.11). RWI narrows to 12.275 um with the shorter bridge, the landings keep their cut counts, and the cell stays 52.14 by 83.92 um.
+CPH was enlarged to 13.31 um square (358 fF) to remove most of the phase advance of code 1000 over the 0000 reference, and RB was shortened to two segments of 0.83 um (59.9 ohm at 27 C) to take out the loss that CPH adds (note on centring, section 5). At its new height CPH would cover the top landing of RS, so it moves left of M1 far enough to keep 1.5 um from that landing (capm.11). RWI narrows to 12.275 um with the shorter bridge, the landings keep their cut counts, and the cell stays 52.14 by 83.92 um.
 
 CPH was reduced to 11.53 um square (269 fF) to narrow the step spread between the crossing corners, and RB was lengthened to two segments of 0.88 um (61.3 ohm at 27 C) on the extracted cascade (note on centring, section 6). RWI is drawn 12.325 um wide, and the schematic carries that width. The cell stays 52.14 by 83.92 um.

@@ -61,7 +61,7 @@ Trial 2 ran at all eight corners (ss_cold 0.102, ff_hot 0.175, ff_hot_1v62 0.313
 
 ## 5. Phase capacitors enlarged
 
-On the extracted cells of commit bc42053 every attenuation state led state 0000, and the RMS phase variation was 4.46 deg at ff_hot and 5.27 deg at ss_hot_rclow, against an aim of 3 deg. At 3.5 GHz and tt the single bits led by 0.75, 1.04, 1.45 and 3.54 deg (codes 0001, 0010, 0100 and 1000). Because the phase variation is taken against state 0000, the sum of the four leads (code 1111, 6.4 deg) weighs most. The lead is removed by a larger CPH in each cell, and the small cells were given more than their own lead needs, so that they offset part of the lead of the bridged-T bits. The CPH of a bridged-T cell lies across RS and moves the 6 dB bit by about 1 deg per 114 fF.
+On the extracted cells of commit bc42053 every attenuation state was ahead of state 0000 in phase, and the RMS phase variation was 4.46 deg at ff_hot and 5.27 deg at ss_hot_rclow, against an aim of 3 deg. At 3.5 GHz and tt the single bits were ahead by 0.75, 1.04, 1.45 and 3.54 deg (codes 0001, 0010, 0100 and 1000). Because the phase variation is taken against state 0000, the sum of the four phase advances (code 1111, 6.4 deg) weighs most. The phase advance is removed by a larger CPH in each cell, and the small cells were given more than their own phase advance needs, so that they offset part of the phase advance of the bridged-T bits. The CPH of a bridged-T cell lies across RS and moves the 6 dB bit by about 1 deg per 114 fF.
 
 A larger CPH adds loss to the attenuation state, flat over the band, and this was taken out by a shorter bridge in the bridged-T cells and a longer R2 in the switched-T cells. CPH tracks the capacitor corner, which the crossings tie to the resistor corner, so the step spread between ss_hot_rclow and ff_cold_rchigh grows with it. That spread sets the worst crossing.
 
