@@ -12,6 +12,8 @@
 # metal that no netlist carries, and a probe label is put on the metal just
 # outside each end of the body, so that every end becomes a node.
 
+package require math::linearalgebra
+
 namespace eval partial_rc {
     variable marker_metal {rmetal1 metal1 rmetal2 metal2 rmetal3 metal3 rm4 metal4 rmetal4 metal4 rm5 metal5}
     variable touching {
@@ -321,6 +323,7 @@ proc partial_rc::between {graph a b} {
         dict set index $name [dict size $index]
     }
     set matrix {}
+    set currents {}
     foreach name $names {
         set row [lrepeat $n 0.0]
         set diagonal 0.0
@@ -333,43 +336,19 @@ proc partial_rc::between {graph a b} {
         }
         set column [dict get $index $name]
         lset row $column [expr {[lindex $row $column] + $diagonal}]
-        lappend row [expr {$name eq $a ? 1.0 : 0.0}]
         lappend matrix $row
+        lappend currents [expr {$name eq $a ? 1.0 : 0.0}]
     }
 
-    # Gaussian elimination with partial pivoting
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-12} {
+    # A node cut off from b leaves the matrix singular, which tcllib's
+    # elimination returns as an infinite or undefined voltage
+    if {[catch {math::linearalgebra::solvePGauss $matrix $currents} voltage]} {
+        error "$a and $b are not connected"
+    }
+    foreach value $voltage {
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
             error "$a and $b are not connected"
         }
-        set row [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $k]
-        lset matrix $k $row
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $row $k]}]
-            if {$factor == 0.0} {
-                continue
-            }
-            set target [lindex $matrix $i]
-            for {set j $k} {$j <= $n} {incr j} {
-                lset target $j [expr {[lindex $target $j] - $factor * [lindex $row $j]}]
-            }
-            lset matrix $i $target
-        }
-    }
-    set voltage [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $n]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $voltage $j]}]
-        }
-        lset voltage $i [expr {$sum / [lindex $matrix $i $i]}]
     }
     return [lindex $voltage [dict get $index $a]]
 }
